@@ -1,0 +1,45 @@
+Pudrix bias loop gains, each loop broken in turn with the six cells connected, codes 0 and 7
+.include harness.spice
+
+* the filter from its blocks, with the bias block's two loops on breaks
+XGIN INP INN V1P V1N V1P V1N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
+XG21 V2N V2P V1P V1N V1P V1N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
+XG12 V1P V1N V2P V2N V2P V2N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
+XG32 V3N V3P V2P V2N V2P V2N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
+XG23 V2P V2N V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
+XGT3 V3N V3P V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
+XCAPS V1P V1N V2P V2N V3P V3N RANGEON 0 pudrix_caps
+XBUFFER V3P V3N OUTP OUTN BIAS2 VDD 0 pudrix_buffer
+XBIAS VREF IREF TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 VD VB VCM BIAS1 BIAS2 RAILOUT RAILGATE IE1OUT IE1GATE VDD 0 pudrix_bias
+XPINS RANGE TRIM0 TRIM1 TRIM2 RANGEON TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 VDD 0 pudrix_pins
+
+.param loop=1 code=0
+LBREAKRAIL RAILOUT RAILGATE 1G
+CBREAKRAIL TESTRAIL RAILGATE 1
+VTESTRAIL TESTRAIL 0 dc 0 ac {loop==1}
+LBREAKIE1 IE1OUT IE1GATE 1G
+CBREAKIE1 TESTIE1 IE1GATE 1
+VTESTIE1 TESTIE1 0 dc 0 ac {loop==2}
+
+VDD VDD 0 {vdd}
+VRANGE RANGEDRIVE 0 0
+VTRIM0 TRIMDRIVE0 0 {vdd*(code-2*floor(code/2))}
+VTRIM1 TRIMDRIVE1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VTRIM2 TRIMDRIVE2 0 {vdd*floor(code/4)}
+VSP SP CM 0
+VSN SN CM 0
+
+* the post reads the four sweeps in this order
+.control
+set appendwrite
+foreach code 0 7
+  foreach loop 1 2
+    alterparam code = $code
+    alterparam loop = $loop
+    reset
+    ac dec 20 1k 1G
+    wrdata biasloop.txt v(railout) v(ie1out)
+  end
+end
+.endc
+.end

@@ -1,0 +1,317 @@
+import math
+import os
+from collections.abc import Mapping
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+DB_DROP = 3.0          # cutoff is where the gain is 3.0 dB below the lowest-frequency gain
+TRIM_LO, TRIM_HI, TRIM_CODES = 0.85, 1.15, 8
+
+
+
+def _arr(x, what, complex_ok=False):
+    try:
+        a = np.asarray(x)
+    except Exception as e:
+        raise MeasureError(f"{what}: not an array ({e})") from None
+    if a.ndim != 1 or a.size == 0:
+        raise MeasureError(f"{what}: need a non-empty 1-D array, got shape {a.shape}")
+    if np.iscomplexobj(a):
+        if not complex_ok:
+            raise MeasureError(f"{what}: complex values not allowed")
+        a = a.astype(complex)
+    else:
+        try:
+            a = a.astype(float)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{what}: not numeric") from None
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{what}: contains NaN or inf")
+    return a
+
+
+def _num(x, what):
+    if isinstance(x, (bool, np.bool_)):
+        raise MeasureError(f"{what}: boolean is not a number")
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what}: not a number: {x!r}") from None
+    if not math.isfinite(v):
+        raise MeasureError(f"{what}: not finite: {x!r}")
+    return v
+
+
+def _xy(x, y, xname, yname, complex_ok, min_len=2, positive_x=False):
+    x = _arr(x, xname)
+    y = _arr(y, yname, complex_ok)
+    if x.size != y.size:
+        raise MeasureError(f"{xname} has {x.size} points, {yname} has {y.size}")
+    if x.size < min_len:
+        raise MeasureError(f"need at least {min_len} points, got {x.size}")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{xname} is not strictly increasing")
+    if positive_x and x[0] <= 0:
+        raise MeasureError(f"{xname} must be positive")
+    return x, y
+
+
+
+def _isfloat(t):
+    try:
+        float(t)
+        return True
+    except ValueError:
+        return False
+
+
+def read_wrdata(path, names):
+    """Read ngspice `wrdata` output: scale column + value column(s) per vector (real: 1, complex: 2).
+
+    Also accepts `set wr_singlescale` (one scale column, then the values) and a
+    `set wr_vecnames` header line.
+    """
+    if isinstance(names, str):
+        names = [names]
+    names = list(names)
+    n = len(names)
+    if n == 0:
+        raise MeasureError("no vector names given")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header = None
+    if not any(_isfloat(t) for t in lines[0]):          # `set wr_vecnames` header line
+        header = lines.pop(0)
+        if not lines:
+            raise MeasureError(f"{path}: header but no data")
+    ncol = len(lines[0])
+    rows = []
+    for i, tok in enumerate(lines, 1 + (header is not None)):
+        if len(tok) != ncol:
+            raise MeasureError(f"{path}:{i}: {len(tok)} columns, expected {ncol}")
+        try:
+            rows.append([float(t) for t in tok])
+        except ValueError:
+            raise MeasureError(f"{path}:{i}: cannot parse {' '.join(tok)!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: contains NaN or inf")
+    if header is not None and len(header) != ncol:
+        raise MeasureError(f"{path}: header has {len(header)} fields, data has {ncol}")
+    # (columns per vector, single scale); for n >= 2 these counts never coincide,
+    # for n == 1 the matching layouts are identical
+    layouts = {2 * n: (1, False), 3 * n: (2, False), 1 + n: (1, True), 1 + 2 * n: (2, True)}
+    if ncol not in layouts:
+        raise MeasureError(f"{path}: {ncol} columns fit neither {n} real nor {n} complex vectors")
+    width, single = layouts[ncol]
+    scale = data[:, 0]
+    out = {"scale": scale}
+    for k, name in enumerate(names):
+        if single:
+            c = 1 + width * k
+        else:
+            c = (width + 1) * k
+            if not np.array_equal(data[:, c], scale):
+                raise MeasureError(f"{path}: scale column of {name!r} differs from the first")
+            c += 1
+        out[name] = data[:, c] + 1j * data[:, c + 1] if width == 2 else data[:, c]
+    return out
+
+
+
+def read_wrdata_blocks(path, names, count):
+    """The sweeps that several analyses appended to one wrdata file, split where the scale starts again."""
+    whole = read_wrdata(path, names)
+    starts = [0, *(np.nonzero(np.diff(whole["scale"]) <= 0)[0] + 1)]
+    if len(starts) != count:
+        raise MeasureError(f"{path} holds {len(starts)} sweeps, not {count}")
+    ends = [*starts[1:], whole["scale"].size]
+    return [{key: values[start:end] for key, values in whole.items()} for start, end in zip(starts, ends)]
+
+
+def cutoff(freq, response):
+    """First frequency where |H| falls DB_DROP dB below |H| at the lowest frequency (dB vs log f)."""
+    f, h = _xy(freq, response, "freq", "response", True, positive_x=True)
+    mag = np.abs(h)
+    if mag[0] == 0:
+        raise MeasureError("zero gain at the lowest frequency")
+    db = 20 * np.log10(np.maximum(mag, 1e-300))
+    target = db[0] - DB_DROP
+    below = np.nonzero(db < target)[0]
+    if below.size == 0:
+        raise MeasureError(f"response never falls {DB_DROP} dB below its low-frequency gain")
+    i = below[0]
+    lf0, lf1 = np.log10(f[i - 1]), np.log10(f[i])
+    return float(10 ** (lf0 + (target - db[i - 1]) * (lf1 - lf0) / (db[i] - db[i - 1])))
+
+
+def group_delay(freq, response):
+    """-d(unwrapped phase)/d(omega) in seconds, central differences, same grid as freq."""
+    f, h = _xy(freq, response, "freq", "response", True, min_len=3)
+    if not np.iscomplexobj(h):
+        raise MeasureError("group delay needs a complex response")
+    if np.any(h == 0):
+        raise MeasureError("response has zeros; phase undefined")
+    return -np.gradient(np.unwrap(np.angle(h)), 2 * np.pi * f)
+
+
+def group_delay_deviation_pct(freq, response, f_cut, f_dc=10e3):
+    """100*max|tau - tau(f_dc)|/tau(f_dc) over f_dc..f_cut/2 (both ends interpolated in log f)."""
+    tau = group_delay(freq, response)
+    f = np.asarray(freq, dtype=float)
+    f_cut, f_dc = _num(f_cut, "f_cut"), _num(f_dc, "f_dc")
+    f_hi = f_cut / 2
+    if f_dc <= 0 or f_hi <= f_dc:
+        raise MeasureError(f"need 0 < f_dc < f_cut/2, got f_dc={f_dc}, f_cut={f_cut}")
+    if f_dc < f[0] or f_hi > f[-1]:
+        raise MeasureError(f"f_dc={f_dc:g}..f_cut/2={f_hi:g} not inside the grid {f[0]:g}..{f[-1]:g}")
+    if f[0] <= 0:
+        raise MeasureError("freq must be positive")
+    lf = np.log10(f)
+    tau_ref = np.interp(np.log10(f_dc), lf, tau)
+    if tau_ref <= 0:
+        raise MeasureError(f"reference group delay {tau_ref:g} s is not positive")
+    inside = tau[(f > f_dc) & (f < f_hi)]
+    t = np.concatenate([inside, [np.interp(np.log10(f_hi), lf, tau)]])
+    return float(100 * np.max(np.abs(t - tau_ref)) / tau_ref)
+
+
+
+def _fit(time, signal, frequency, harmonics, periods):
+    """Peak amplitudes of harmonics 1..harmonics, least-squares fit over the last whole periods."""
+    t, y = _xy(time, signal, "time", "signal", False)
+    f0 = _num(frequency, "frequency")
+    if f0 <= 0:
+        raise MeasureError("frequency must be positive")
+    nwhole = int(math.floor((t[-1] - t[0]) * f0 + 1e-6))
+    if nwhole < 2:
+        raise MeasureError(f"only {nwhole} whole period(s) of {f0:g} Hz in the record, need 2")
+    if periods is None:
+        periods = nwhole
+    elif isinstance(periods, (bool, np.bool_)) or not isinstance(periods, (int, np.integer)):
+        raise MeasureError(f"periods must be an integer, got {periods!r}")
+    if not 2 <= periods <= nwhole:
+        raise MeasureError(f"periods={periods} outside 2..{nwhole}")
+    t0 = max(t[0], t[-1] - periods / f0)
+    n_in = int(np.count_nonzero(t >= t0))
+    n = max(2 * n_in, 64 * periods * harmonics)
+    tu = t[-1] - (periods / f0) * (1 - np.arange(n) / n)   # uniform, whole periods, end excluded
+    yu = np.interp(tu, t, y)
+    w = 2 * np.pi * f0 * (tu - t0)
+    k = np.arange(1, harmonics + 1)
+    a = np.hstack([np.ones((n, 1)), np.cos(np.outer(w, k)), np.sin(np.outer(w, k))])
+    c = np.linalg.lstsq(a, yu, rcond=None)[0]
+    return np.hypot(c[1:harmonics + 1], c[harmonics + 1:]), float(np.max(np.abs(yu)))
+
+
+def tone(time, signal, frequency, periods=None):
+    """Peak amplitude of the `frequency` component (sin+cos+offset fit over the last whole periods)."""
+    return float(_fit(time, signal, frequency, 1, periods)[0][0])
+
+
+def thd_dbc(time, signal, fundamental, harmonics=5, periods=None):
+    """20*log10(rss(amplitudes of harmonics 2..harmonics) / fundamental amplitude)."""
+    if isinstance(harmonics, (bool, np.bool_)) or not isinstance(harmonics, (int, np.integer)) \
+            or harmonics < 2:
+        raise MeasureError(f"harmonics must be an integer >= 2, got {harmonics!r}")
+    amp, peak = _fit(time, signal, fundamental, int(harmonics), periods)
+    if amp[0] <= 1e-9 * peak or amp[0] == 0:
+        raise MeasureError("fundamental is absent")
+    h = math.sqrt(float(np.sum(amp[1:] ** 2)))
+    return -math.inf if h == 0 else 20 * math.log10(h / amp[0])
+
+
+def settling_time(time, signal, start, tolerance):
+    """Time after start until the signal last leaves final value +/- tolerance; the final value is the last sample."""
+    t, y = _xy(time, signal, "time", "signal", False)
+    start, tolerance = _num(start, "start"), _num(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise MeasureError("tolerance must be positive")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} is outside the record {t[0]:g}..{t[-1]:g}")
+    after = t >= start
+    outside = np.nonzero(np.abs(y[after] - y[-1]) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    return float(t[after][outside[-1] + 1] - start)
+
+
+def phase_margin(freq, loop):
+    """180 degrees plus the phase of the loop gain where its magnitude first falls through 1."""
+    f, l = _xy(freq, loop, "freq", "loop", True, positive_x=True)
+    if not np.iscomplexobj(l):
+        raise MeasureError("phase margin needs a complex loop gain")
+    magnitude = np.abs(l)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at the lowest frequency is not above 1")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 1 inside the sweep")
+    i = below[0]
+    phase = np.degrees(np.unwrap(np.angle(l)))
+    x0, x1 = np.log10(magnitude[i - 1]), np.log10(magnitude[i])
+    crossing = phase[i - 1] + (0 - x0) * (phase[i] - phase[i - 1]) / (x1 - x0)
+    return float(180 + crossing)
+
+
+def rejection_db(supply_amplitude, output_amplitude):
+    """20*log10(supply/output): positive when the output is smaller than the supply ripple."""
+    s, o = _num(supply_amplitude, "supply_amplitude"), _num(output_amplitude, "output_amplitude")
+    if s <= 0 or o <= 0:
+        raise MeasureError(f"amplitudes must be positive, got {s:g}, {o:g}")
+    return 20 * math.log10(s / o)
+
+
+def worst(values, lower_is_worse=True):
+    """(name, value) with the lowest value (or highest if lower_is_worse=False); first wins ties."""
+    if not isinstance(values, Mapping) or not values:
+        raise MeasureError("need a non-empty dict name -> value")
+    items = [(k, _num(v, str(k))) for k, v in values.items()]
+    pick = min if lower_is_worse else max
+    return pick(items, key=lambda kv: kv[1])
+
+
+
+def _code(code, what="code"):
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
+        raise MeasureError(f"{what} must be an integer, got {code!r}")
+    if not 0 <= code < TRIM_CODES:
+        raise MeasureError(f"{what} {code} outside 0..{TRIM_CODES - 1}")
+    return int(code)
+
+
+def trim_factor(code):
+    return TRIM_LO * (TRIM_HI / TRIM_LO) ** (_code(code) / (TRIM_CODES - 1))
+
+
+def predict_code(f_measured, f_target, code_measured=4):
+    """Code whose factor moves f_measured (taken at code_measured) nearest f_target in log; clipped."""
+    fm, ft = _num(f_measured, "f_measured"), _num(f_target, "f_target")
+    if fm <= 0 or ft <= 0:
+        raise MeasureError("frequencies must be positive")
+    ref = trim_factor(_code(code_measured, "code_measured"))
+    err = [abs(math.log(fm * trim_factor(c) / ref / ft)) for c in range(TRIM_CODES)]
+    return int(np.argmin(err))
+
+
+def choose_code(errors):
+    """Code with the smallest worst |relative error|; ties go to the lower code."""
+    if not isinstance(errors, Mapping) or not errors:
+        raise MeasureError("need a non-empty dict code -> list of errors")
+    best = None
+    for code in sorted(errors, key=lambda c: _code(c)):
+        e = errors[code]
+        e = _arr([e] if np.isscalar(e) else e, f"errors[{code}]")
+        w = float(np.max(np.abs(e)))
+        if best is None or w < best[1]:
+            best = (int(code), w)
+    return best[0]

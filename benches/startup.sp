@@ -14,6 +14,6 @@ VSN SN CM 0
 
 .control
 tran 10n 40u 0 20n uic
-wrdata startup.txt v(vdd) v(outp)+v(outn) -i(vdd)
+wrdata startup.txt v(vdd) v(outp)+v(outn) i(vdd)
 .endc
 .end

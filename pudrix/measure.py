@@ -62,70 +62,45 @@ def _xy(x, y, xname, yname, complex_ok, min_len=2, positive_x=False):
 
 
 
-def _isfloat(t):
-    try:
-        float(t)
-        return True
-    except ValueError:
-        return False
-
-
 def read_wrdata(path, names):
-    """Read ngspice `wrdata` output: scale column + value column(s) per vector (real: 1, complex: 2).
-
-    Also accepts `set wr_singlescale` (one scale column, then the values) and a
-    `set wr_vecnames` header line.
-    """
+    """Read ngspice `wrdata` output in its default layout: for each vector its scale, then its value
+    (real) or its real and imaginary parts (complex). Any other layout is refused, because a file of
+    fewer vectors in another layout can have the same column count."""
     if isinstance(names, str):
         names = [names]
     names = list(names)
-    n = len(names)
-    if n == 0:
+    count = len(names)
+    if count == 0:
         raise MeasureError("no vector names given")
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    with open(path) as f:
-        lines = [ln.split() for ln in f if ln.strip()]
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty file")
-    header = None
-    if not any(_isfloat(t) for t in lines[0]):          # `set wr_vecnames` header line
-        header = lines.pop(0)
-        if not lines:
-            raise MeasureError(f"{path}: header but no data")
-    ncol = len(lines[0])
+    columns = len(lines[0])
     rows = []
-    for i, tok in enumerate(lines, 1 + (header is not None)):
-        if len(tok) != ncol:
-            raise MeasureError(f"{path}:{i}: {len(tok)} columns, expected {ncol}")
+    for number, words in enumerate(lines, 1):
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")
         try:
-            rows.append([float(t) for t in tok])
+            rows.append([float(word) for word in words])
         except ValueError:
-            raise MeasureError(f"{path}:{i}: cannot parse {' '.join(tok)!r}") from None
+            raise MeasureError(f"{path}:{number}: cannot parse {' '.join(words)!r}") from None
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: contains NaN or inf")
-    if header is not None and len(header) != ncol:
-        raise MeasureError(f"{path}: header has {len(header)} fields, data has {ncol}")
-    # (columns per vector, single scale); for n >= 2 these counts never coincide,
-    # for n == 1 the matching layouts are identical
-    layouts = {2 * n: (1, False), 3 * n: (2, False), 1 + n: (1, True), 1 + 2 * n: (2, True)}
-    if ncol not in layouts:
-        raise MeasureError(f"{path}: {ncol} columns fit neither {n} real nor {n} complex vectors")
-    width, single = layouts[ncol]
+    if columns not in (2 * count, 3 * count):
+        raise MeasureError(f"{path}: {columns} columns fit neither {count} real nor {count} complex vectors")
+    width = columns // count
     scale = data[:, 0]
     out = {"scale": scale}
-    for k, name in enumerate(names):
-        if single:
-            c = 1 + width * k
-        else:
-            c = (width + 1) * k
-            if not np.array_equal(data[:, c], scale):
-                raise MeasureError(f"{path}: scale column of {name!r} differs from the first")
-            c += 1
-        out[name] = data[:, c] + 1j * data[:, c + 1] if width == 2 else data[:, c]
+    for index, name in enumerate(names):
+        column = width * index
+        if not np.array_equal(data[:, column], scale):
+            raise MeasureError(f"{path}: scale column of {name!r} differs from the first")
+        out[name] = data[:, column + 1] + 1j * data[:, column + 2] if width == 3 else data[:, column + 1]
     return out
-
 
 
 def read_wrdata_blocks(path, names, count):

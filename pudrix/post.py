@@ -57,7 +57,7 @@ def integrator():
 
 def startup():
     data = measure.read_wrdata(folder() / "startup.txt", ["supply", "outputs", "current"])
-    time, supply, current = data["scale"], data["supply"], data["current"]
+    time, supply, current = data["scale"], data["supply"], -data["current"]
     reached = np.nonzero(supply >= 0.9 * supply[-1])[0]
     if reached.size == 0:
         raise measure.MeasureError("the supply never reaches 90 % of its final value")

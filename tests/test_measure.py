@@ -43,10 +43,11 @@ def test_read_wrdata_ngspice_files():
     assert np.allclose(ac["scale"], [1e3, 1e4, 1e5, 1e6])
     assert ac["v(b)"][3] == complex(2.16657612e-04, -3.33658021e-01)
     assert ac["v(a)"][0] == complex(9.99995010e-01, -1.99803997e-03)
-    for name in ("ac_rc_singlescale.txt", "ac_rc_vecnames.txt"):   # set wr_singlescale / wr_vecnames
-        other = read_wrdata(CASES / name, ["v(a)", "v(b)"])
-        for k in ac:
-            assert np.array_equal(other[k], ac[k])
+    for name in ("ac_rc_singlescale.txt", "ac_rc_vecnames.txt"):
+        with pytest.raises(MeasureError):
+            read_wrdata(CASES / name, ["v(a)", "v(b)"])
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "tran_rc.txt", ["v(a)", "v(b)", "v(c)"])
     tr = read_wrdata(CASES / "tran_rc.txt", ["v(a)", "v(b)"])
     assert tr["v(a)"].dtype == float and tr["scale"][-1] == 8e-9 and len(tr["v(b)"]) == 59
 

@@ -1,0 +1,84 @@
+import math
+
+import numpy as np
+import pytest
+
+from pudrix import post
+from pudrix.measure import MeasureError
+
+
+def write(path, scale, *vectors):
+    columns = []
+    for vector in vectors:
+        columns.append(scale)
+        if np.iscomplexobj(vector):
+            columns += [vector.real, vector.imag]
+        else:
+            columns.append(vector)
+    np.savetxt(path, np.column_stack(columns))
+
+
+def figures(bench, folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return dict(post.BENCHES[bench]())
+
+
+def test_function_gains(tmp_path, monkeypatch):
+    time = np.arange(0, 5e-6, 0.25e-9)
+    source = 0.1 * np.sin(2 * np.pi * 2e6 * time) + 0.1 * np.sin(2 * np.pi * 80e6 * time)
+    output = 0.9 * 0.1 * np.sin(2 * np.pi * 2e6 * time - 0.2) + 0.03 * 0.1 * np.sin(2 * np.pi * 80e6 * time + 1)
+    write(tmp_path / "function.txt", time, output, source)
+    result = figures("function", tmp_path, monkeypatch)
+    assert result["passband_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
+    assert result["stopband_db"] == pytest.approx(20 * math.log10(0.9 / 0.03), abs=0.05)
+
+
+def test_psrr_takes_the_worse_range(tmp_path, monkeypatch):
+    for low, high in ((1e-3, 2e-3), (2e-3, 1e-3)):
+        write(tmp_path / "psrr_20.txt", np.array([2e6]), np.array([low + 0j]))
+        write(tmp_path / "psrr_10.txt", np.array([2e6]), np.array([1j * high]))
+        result = figures("psrr", tmp_path, monkeypatch)
+        assert result["rejection_db"] == pytest.approx(20 * math.log10(0.05 / 2e-3))
+
+
+def test_startup_settling(tmp_path, monkeypatch):
+    time = np.linspace(0, 40e-6, 4001)
+    supply = np.minimum(time / 10e-6, 1) * 3.3
+    outputs = 2 * 1.6 * (1 - np.exp(-np.maximum(time - 9e-6, 0) / 1e-6))
+    current = -6.5e-3 * (1 - np.exp(-time / 2e-6))
+    write(tmp_path / "startup.txt", time, supply, outputs, current)
+    result = figures("startup", tmp_path, monkeypatch)
+    assert result["idd_ma"] == pytest.approx(6.5, rel=1e-3)
+    assert result["settle_us"] == pytest.approx(math.log(1.6 / 20e-3), rel=0.02)
+
+
+def test_loop_margins_pick_the_worst(tmp_path, monkeypatch):
+    frequency = np.logspace(3, 9, 121)
+    s = 2j * np.pi * frequency
+
+    def returned(second_pole):
+        return -100 / (1 + s / 2e5) / (1 + s / second_pole)
+
+    sweeps = [returned(2 * np.pi * (3e6 if index == 5 else 1e8)) for index in range(12)]
+    with open(tmp_path / "cmloop.txt", "w") as handle:
+        for sweep in sweeps:
+            np.savetxt(handle, np.column_stack([frequency, 2 * sweep.real, 2 * sweep.imag] * 3))
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        loop = 100 / abs((1 + 2j * math.pi * middle / 2e5) * (1 + 1j * middle / 3e6))
+        low, high = (middle, high) if loop > 1 else (low, middle)
+    expected = 180 - math.degrees(math.atan(2 * math.pi * low / 2e5)) - math.degrees(math.atan(low / 3e6))
+    assert figures("cmloop", tmp_path, monkeypatch)["pm_deg"] == pytest.approx(expected, abs=1)
+
+    with open(tmp_path / "cmloop.txt", "w") as handle:
+        for sweep in sweeps[:11]:
+            np.savetxt(handle, np.column_stack([frequency, 2 * sweep.real, 2 * sweep.imag] * 3))
+    with pytest.raises(MeasureError):
+        figures("cmloop", tmp_path, monkeypatch)
+
+
+def test_missing_files_fail(tmp_path, monkeypatch):
+    for bench in post.BENCHES:
+        with pytest.raises(MeasureError):
+            figures(bench, tmp_path, monkeypatch)

@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry is a failure met while designing the first cut, with its cause and the fix that was kept.
+
+## Common-mode loop starved at slow_cold
+
+The filter nodes sat 146 mV below VCM at slow_cold. The common-mode pair had 8.9 kohm of degeneration on each side and 10 um devices, so the tail of its sink unit was left with 0.38 V and the loop ran out of current. The pair was widened to 20 um, which lowered its VGS enough to keep the tail sink in saturation at -40 C and 3.0 V.
+
+## Integrator DC gain of 33 with short PMOS loads
+
+Loads of 0.5 um length, tried to cut the gate capacitance on the common-mode loop, gave each node a DC gain of 33 against the 50 that the plan needs. Their output resistance was too low even behind 6 kohm of degeneration. The loads went back to 1 um, and the integrator gain is 56 at fast_hot and 86 at typical.
+
+## Common-mode loop margin of 55 degrees from the sense divider
+
+With 24 fF of bypass across each 1 Mohm sense resistor, the sense node formed a capacitive divider with the common-mode pair's gates and the resistor's own substrate capacitance. That put a pole-zero pair near 3 MHz and took 30 degrees at the crossover. The bypass is now 96 fF a side and the pair's degeneration 8 kohm a side, which lowers the loop's crossover. The margin is 55 to 62 degrees over the corners.
+
+## Group delay deviation of 2.3 % from capacitors sized on the plan's values
+
+Sizing each bank from the ladder alone left node 3, the smallest, with 0.37 pF of cell, switch and wiring capacitance on top of its 1.43 pF, so the ladder's ratios were wrong and the delay fell 2.3 % by half the cutoff in the 20 MHz range. Each node's capacitance was then measured in place with every transconductor input held at VCM, and each bank a is now the ladder value less that parasitic. The deviation is 0.11 % in the 20 MHz range at typical.
+
+## Switch fingers wider than the kit's 10 um
+
+The first switch layout used single fingers of 62 to 90 um, whose edges leak less, to bring the off bank's corner below 1 kHz at ff and 125 C. The kit's device limits give 10 um as the widest finger, so the switches now use fingers of 10 um or less. An AC run of pudrix_caps alone puts the off corner of every bank near 1.2 kHz at fast_hot and below 10 Hz at typical and slow_cold. The group delay, which is what that corner would spoil, is referred to 10 kHz and stays under 1.4 % at every corner.
+
+## Supply rejection of 36.0 dB, at the limit
+
+The worst of 20 mismatch samples at typical rejects 50 mV of supply ripple by 36.02 dB. Nearly all of the output ripple comes through the BIAS1 line, which carries 1.3 mV of ripple at 2 MHz. About half of it is injected by the drains and wells of the IE1 mirror's PMOS outputs, whose sources ride on VDD, and the other half by the gate-drain capacitance of the 24 tail sinks, whose drains follow the input common mode. A run with the line held by an ideal source rejects 57 dB. Four diode units on the line, tried to lower its impedance, made it worse (33.7 dB), because the four times larger PMOS outputs inject four times more. The fix is still open.
+
+## wrdata read in the wrong layout
+
+The startup bench reported 3074 mA. ngspice's wrdata joined `v(outp)+v(outn) -i(vdd)` into one expression and wrote two vectors, and the reader took the four columns for three vectors in the single-scale layout. The reader now accepts the default layout only, which cannot be confused with another vector count, and the bench writes `i(vdd)` without a sign.
+
+## ngspice crash on .nodeset
+
+A `.nodeset` on the filter nodes, added to help the operating point at fast_hot, made ngspice 45 end with a segmentation fault as soon as the kit's models and the full netlist were loaded. The nodesets were removed. The operating point converges at every corner with `method=gear`, which the configuration sets for every run.

@@ -35,7 +35,6 @@ def rc(s, fc):
     return 1 / (1 + s / (2 * np.pi * fc))
 
 
-# ---------------------------------------------------------------- read_wrdata
 
 def test_read_wrdata_ngspice_files():
     # tests/cases/*.txt were written by ngspice 45 `wrdata` from tests/cases/rc_wrdata.sp
@@ -79,7 +78,6 @@ def test_read_wrdata_bad_content(tmp_path):
         read_wrdata(CASES / "ac_rc.txt", [])
 
 
-# ---------------------------------------------------------------- cutoff
 
 def test_cutoff_rc_and_bessel():
     assert cutoff(F, rc(S, 1e6)) == pytest.approx(1e6, rel=5e-3)
@@ -99,7 +97,6 @@ def test_cutoff_errors():
         cutoff(np.r_[F[:5], F[4:]], rc(S[np.r_[0:5, 4:len(F)]], 1e6))  # repeated point
 
 
-# ---------------------------------------------------------------- group delay
 
 def test_group_delay():
     T = 10e-9
@@ -134,7 +131,6 @@ def test_group_delay_low_frequency_corner():
         group_delay(F, np.abs(h))                                    # no phase
 
 
-# ---------------------------------------------------------------- tone / THD
 
 def nonuniform_time(f0, periods, n, seed=1):
     rng = np.random.default_rng(seed)
@@ -166,7 +162,6 @@ def test_tone_and_thd():
         tone(t[::-1], y, f0)
 
 
-# ---------------------------------------------------------------- rejection / worst
 
 def test_rejection():
     assert rejection_db(1.0, 0.01) == pytest.approx(40)
@@ -186,7 +181,6 @@ def test_worst():
             worst(bad)
 
 
-# ---------------------------------------------------------------- trim
 
 def test_trim():
     f = [trim_factor(c) for c in range(8)]
@@ -212,7 +206,6 @@ def test_trim():
             predict_code(*bad)
 
 
-# ---------------------------------------------------------------- NaN / empty / length for all
 
 T_ = nonuniform_time(1e6, 5, 2000)
 Y_ = np.sin(2 * np.pi * 1e6 * T_)

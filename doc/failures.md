@@ -24,7 +24,7 @@ The first switch layout used single fingers of 62 to 90 um, whose edges leak les
 
 ## Supply rejection of 36.0 dB, at the limit
 
-The worst of 20 mismatch samples at typical rejects 50 mV of supply ripple by 36.02 dB. Nearly all of the output ripple comes through the BIAS1 line, which carries 1.3 mV of ripple at 2 MHz. About half of it is injected by the drains and wells of the IE1 mirror's PMOS outputs, whose sources ride on VDD, and the other half by the gate-drain capacitance of the 24 tail sinks, whose drains follow the input common mode. A run with the line held by an ideal source rejects 57 dB. Four diode units on the line, tried to lower its impedance, made it worse (33.7 dB), because the four times larger PMOS outputs inject four times more. The fix is still open.
+The worst of 20 mismatch samples at typical rejects 50 mV of supply ripple by 36.02 dB, so the row is met with no margin. In that sample the BIAS1 line carries 1.3 mV of ripple at 2 MHz, and with the line held by an ideal source the same sample rejects 57 dB. The ripple is a 0.18 % modulation of the whole IE1 loop current, which the loop, crossing over near 1 MHz, does not correct at 2 MHz. Four things were tried on that sample and none is kept: four diode units on the line made it worse (33.7 dB), because the four times larger mirror outputs carry four times the ripple current; PMOS cascodes on the mirror outputs, a 1 pF bypass from the mirror gate to VDD and ideal tails in both error amplifiers each changed the output ripple by less than 2 %. The source of the loop's ripple is not found yet.
 
 ## wrdata read in the wrong layout
 

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test signoff tables sim crossings
+.PHONY: test signoff tables capacitors sim
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -11,6 +11,9 @@ signoff:
 
 tables:
 	$(PYTHON) -m pudrix.tables
+
+capacitors:
+	$(PYTHON) -m pudrix.capacitors
 
 sim:
 	signoff sim signoff/pudrix.toml $(BENCH) --corner $(CORNER)

@@ -1,28 +1,28 @@
 .subckt pudrix_gm INP INN OUTP OUTN SENSEP SENSEN VD VB VCM BIAS1 BIAS2 VDD VSS
 
 * input pair
-XQ1 C1 INP E1 VSS npn13G2 Nx=2
+XQ1 C1 INP E1 VSS npn13G2 Nx=2 ; two units, re of 130 ohm against R1
 XQ2 C2 INN E2 VSS npn13G2 Nx=2
-XR1A E1 TAIL1 VSS rppd w=2u l=11.34u
+XR1A E1 TAIL1 VSS rppd w=2u l=11.34u ; 1.5 kohm, X = 0.30 V at 200 uA
 XR1B E2 TAIL1 VSS rppd w=2u l=11.34u
-XCE E1 E2 cap_cmim w=3.6u l=3.6u
+XCE E1 E2 cap_cmim w=3.6u l=3.6u ; 19 fF lead cancels 0.4 degrees of excess phase at 20 MHz
 
 * translinear diodes and output pair
-XQ3A VDD VD C1 VSS npn13G2 Nx=8
+XQ3A VDD VD C1 VSS npn13G2 Nx=8 ; two of eight units halve the base resistance noise
 XQ3B VDD VD C1 VSS npn13G2 Nx=8
 XQ4A VDD VD C2 VSS npn13G2 Nx=8
 XQ4B VDD VD C2 VSS npn13G2 Nx=8
-XQ5A K1 C1 TAIL2 VSS npn13G2 Nx=8
+XQ5A K1 C1 TAIL2 VSS npn13G2 Nx=8 ; as Q3, carries half of IE2
 XQ5B K1 C1 TAIL2 VSS npn13G2 Nx=8
 XQ6A K2 C2 TAIL2 VSS npn13G2 Nx=8
 XQ6B K2 C2 TAIL2 VSS npn13G2 Nx=8
 
 * cascode
-XQ7 OUTP VB K1 VSS npn13G2 Nx=8
+XQ7 OUTP VB K1 VSS npn13G2 Nx=8 ; eight units leave Q5 about 0.45 V
 XQ8 OUTN VB K2 VSS npn13G2 Nx=8
 
 * tails
-XMT1A TAIL1 BIAS1 ST1A VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u
+XMT1A TAIL1 BIAS1 ST1A VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u ; sink unit, four make IE1
 XRT1A ST1A VSS VSS rppd w=2u l=14u
 XMT1B TAIL1 BIAS1 ST1B VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u
 XRT1B ST1B VSS VSS rppd w=2u l=14u
@@ -30,7 +30,7 @@ XMT1C TAIL1 BIAS1 ST1C VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.
 XRT1C ST1C VSS VSS rppd w=2u l=14u
 XMT1D TAIL1 BIAS1 ST1D VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u
 XRT1D ST1D VSS VSS rppd w=2u l=14u
-XMT2A TAIL2 BIAS2 ST2A VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u
+XMT2A TAIL2 BIAS2 ST2A VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u ; sink unit, four make IE2
 XRT2A ST2A VSS VSS rppd w=2u l=14u
 XMT2B TAIL2 BIAS2 ST2B VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u
 XRT2B ST2B VSS VSS rppd w=2u l=14u
@@ -40,8 +40,8 @@ XMT2D TAIL2 BIAS2 ST2D VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.
 XRT2D ST2D VSS VSS rppd w=2u l=14u
 
 * loads, four units a side
-XMLP1 OUTP PG SLP1 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u
-XRLP1 VDD SLP1 VSS rppd w=2u l=46.2u
+XMLP1 OUTP PG SLP1 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u ; 50 uA unit, 1 um for output resistance
+XRLP1 VDD SLP1 VSS rppd w=2u l=46.2u ; 6 kohm, 0.3 V of degeneration for noise
 XMLP2 OUTP PG SLP2 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u
 XRLP2 VDD SLP2 VSS rppd w=2u l=46.2u
 XMLP3 OUTP PG SLP3 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u
@@ -58,21 +58,31 @@ XMLN4 OUTN PG SLN4 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u
 XRLN4 VDD SLN4 VSS rppd w=2u l=46.2u
 
 * common-mode sense
-XRSP SENSEP SENSE VSS rhigh w=0.5u l=310u
+XRSP SENSEP SENSE VSS rhigh w=0.5u l=310u ; 1 Mohm keeps the node loss under 1 % of gm
 XRSN SENSEN SENSE VSS rhigh w=0.5u l=310u
-XCSP SENSEP SENSE cap_cmim w=8u l=8u
+XCSP SENSEP SENSE cap_cmim w=8u l=8u ; 96 fF holds the sense divider above the loop crossover
 XCSN SENSEN SENSE cap_cmim w=8u l=8u
 
 * common-mode amplifier
-XM9 DSENSE SENSE SC9 VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.4p ad=4.8p ps=26u pd=22u
+XM9 DSENSE SENSE SC9 VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.4p ad=4.8p ps=26u pd=22u ; wide enough to keep the tail sink saturated at slow_cold
 XM10 PG VCM SC10 VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.4p ad=4.8p ps=26u pd=22u
-XRC9 SC9 TAILC VSS rppd w=2u l=61.6u
+XRC9 SC9 TAILC VSS rppd w=2u l=61.6u ; 8 kohm sets the loop crossover
 XRC10 SC10 TAILC VSS rppd w=2u l=61.6u
-XMTC TAILC BIAS2 STC VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u
+XMTC TAILC BIAS2 STC VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u ; sink unit, 100 uA
 XRTC STC VSS VSS rppd w=2u l=14u
-XM11 DSENSE DSENSE SD11 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u
+XM11 DSENSE DSENSE SD11 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u ; load unit as a diode, balances M12
 XRD11 VDD SD11 VSS rppd w=2u l=46.2u
-XM12 PG PG SD12 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u
+XM12 PG PG SD12 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u ; load unit as a diode, 1:4 to each side's loads
 XRD12 VDD SD12 VSS rppd w=2u l=46.2u
+
+* wire loads
+CwTAIL1 TAIL1 VSS 5f
+CwTAIL2 TAIL2 VSS 5f
+CwC1 C1 VSS 3f
+CwC2 C2 VSS 3f
+CwPG PG VSS 15f ; gate line along eight loads
+CwSENSE SENSE VSS 3f
+CwOUTP OUTP VSS 10f
+CwOUTN OUTN VSS 10f
 
 .ends pudrix_gm

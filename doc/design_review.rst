@@ -64,8 +64,9 @@ or run that now covers it. Figures quoted under status come from schematic runs 
      - low
      - Input common mode of VCM +/- 50 mV, with VCM brought out as a pin, and VD - VCM of 0.5 V or
        more at every code (0.515 V at least in the bias block's own runs).
-     - One thd run at VCM + 50 mV at slow_cold and fast_hot, recorded in the datasheet.
-     - open, the run is not made yet
+     - Project row thd_common_mode, the thd bench with the input common mode 50 mV above VCM at
+       slow_cold and fast_hot. The datasheet will carry the figures.
+     - met at both corners
    * - DR7
      - The CI time was undercounted at 44 CPU-minutes.
      - low

@@ -1,12 +1,12 @@
 .subckt pudrix_caps V1P V1N V2P V2N V3P V3N RANGEON VSS
 
 * capacitance per side, from python3 -m pudrix.capacitors
-* Each bank a is the node's ladder value at 306 uS less the 0.4 pF or so that the cells, the off
-* bank and the wiring add. Each bank b is the same step less about 1.2 %, because the switch zero
-* at 1.8 GHz lowers the 10 MHz cutoff by 0.6 % at 27 C and bank b is half the node.
-.param c1a=6.650p c1b=7.199p
-.param c2a=3.685p c2b=4.139p
-.param c3a=1.035p c3b=1.439p
+* Each bank a brings its node to the ladder's value at 306 uS, less the 0.4 pF or so that the
+* cells, the off bank and the wiring add, and scaled by the whole filter's measured cutoff. Bank b
+* is scaled the same way in the 10 MHz range, which takes in the switch zero at 1.8 GHz.
+.param c1a=6.604p c1b=7.173p
+.param c2a=3.658p c2b=4.132p
+.param c3a=1.026p c3b=1.451p
 
 * square side of one cap_cmim at 1.5 fF/um2 and 40 aF/um
 .param side1a={1e-6*(sqrt(0.0256+6e15*c1a/5)-0.16)/3}

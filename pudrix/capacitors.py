@@ -79,28 +79,62 @@ def deck(title, body, parameters="", harness=True):
                       ".options method=gear reltol=1e-4", *cells, *fixture, body, ".end"])
 
 
+FILTER = """
+.param range=0
+VDD VDD 0 {vdd}
+VRANGE RANGEDRIVE 0 {vdd*range}
+VTRIM0 TRIMDRIVE0 0 0
+VTRIM1 TRIMDRIVE1 0 0
+VTRIM2 TRIMDRIVE2 0 {vdd}
+XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 VREF IREF VDD 0 pudrix
+VSP SP CM dc 0 ac 0.5
+VSN SN CM dc 0 ac -0.5
+.control
+set appendwrite
+foreach range 0 1
+  alterparam range = $range
+  reset
+  ac dec 50 10k 200Meg
+  wrdata filter.txt v(outp,outn)
+end
+.endc
+"""
+
+
 def present_banks():
     text = Path(ROOT, "circuits/pudrix_caps.spice").read_text()
     return {name: float(value) * 1e-12 for name, value in re.findall(r"\b(c\d[ab])=([\d.]+)p", text)}
 
 
 def main():
-    """Bank values per side from the cell's gm at code 4 and each node's capacitance in place.
+    """Bank values per side from the cell's gm at code 4, each node's capacitance in place and the
+    whole filter's cutoffs at code 4.
 
-    Each node keeps the ratio of its two ranges' capacitance, which already holds the switch zero's
-    predistortion, and both banks move so that the 20 MHz range gets the ladder's value."""
+    The ladder sets the ratios of the nodes. The filter's measured cutoffs against those that the
+    ladder predicts from the present nodes scale every node of a range alike, which takes in the
+    switch zero, the cells' excess phase and their losses."""
     current = 100e-6 / measure.trim_factor(4)
     log = kit.run(deck("pudrix_gm transconductance at code 4", CELL, f".param current={current}", harness=False), "build/capacitors/cell")
     (gm,), = kit.values(log, "gm")
     rows = {int(row[0]): row[1:] for row in kit.values(kit.run(deck("node capacitance", NODES), "build/capacitors/nodes"), "nodes")}
+    sweeps = Path("build/capacitors/filter/filter.txt")
+    sweeps.unlink(missing_ok=True)
+    kit.run(deck("whole filter at code 4", FILTER + f".include {ROOT}/circuits/pudrix.spice"), sweeps.parent)
+    sweeps = measure.read_wrdata_blocks(sweeps, ["output"], 2)
+    cutoffs = [measure.cutoff(sweep["scale"], sweep["output"]) for sweep in sweeps]
+    needed = [2 * gm * element / (2 * math.pi * TARGET) for element in LADDER]
+    scale = []
+    for range_high, (cutoff, present) in enumerate(zip(cutoffs, (rows[0], rows[1]))):
+        multiple = 2 if range_high else 1
+        predicted = TARGET / multiple * sum(multiple * need / node for need, node in zip(needed, present)) / len(needed)
+        scale.append(cutoff / predicted)
     banks = present_banks()
-    print(f"gm = {gm * 1e6:.1f} uS at code 4")
-    for node, element in enumerate(LADDER, 1):
-        needed = 2 * gm * element / (2 * math.pi * TARGET)
+    print(f"gm = {gm * 1e6:.1f} uS at code 4, cutoffs {cutoffs[0] / 1e6:.3f} and {cutoffs[1] / 1e6:.3f} MHz")
+    for node in (1, 2, 3):
         low, high = rows[0][node - 1], rows[1][node - 1]
-        step_a = needed - low
-        step_b = needed * high / low - high - step_a
-        print(f"node {node}: {needed * 1e12:.3f} pF a side needed, {low * 1e12:.3f} and {high * 1e12:.3f} pF present, "
+        step_a = needed[node - 1] * scale[0] - low
+        step_b = 2 * needed[node - 1] * scale[1] - high - step_a
+        print(f"node {node}: {needed[node - 1] * scale[0] * 1e12:.3f} pF a side needed, {low * 1e12:.3f} and {high * 1e12:.3f} pF present, "
               f"c{node}a={(banks[f'c{node}a'] + step_a) * 1e12:.3f}p c{node}b={(banks[f'c{node}b'] + step_b) * 1e12:.3f}p")
 
 

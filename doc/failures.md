@@ -18,6 +18,10 @@ With 24 fF of bypass across each 1 Mohm sense resistor, the sense node formed a 
 
 Sizing each bank from the ladder alone left node 3, the smallest, with 0.37 pF of cell, switch and wiring capacitance on top of its 1.43 pF, so the ladder's ratios were wrong and the delay fell 2.3 % by half the cutoff in the 20 MHz range. Each node's capacitance was then measured in place with every transconductor input held at VCM, and each bank a is now the ladder value less that parasitic. The deviation is 0.11 % in the 20 MHz range at typical.
 
+## Cutoff 0.7 % low from a ladder-only target
+
+After the wire loads were added to pudrix_gm, resizing the banks so that each node held exactly the ladder's capacitance at the cell's measured 306 uS put the 20 MHz range at 19.86 MHz. The cells' excess phase and losses make the real filter 0.7 % slower than the ideal ladder with the same nodes. `pudrix/capacitors.py` now also simulates the whole filter at code 4 and scales each range's nodes by the ratio of its measured to its predicted cutoff, and two passes gave 19.998 and 10.000 MHz.
+
 ## Switch fingers wider than the kit's 10 um
 
 The first switch layout used single fingers of 62 to 90 um, whose edges leak less, to bring the off bank's corner below 1 kHz at ff and 125 C. The kit's device limits give 10 um as the widest finger, so the switches now use fingers of 10 um or less. An AC run of pudrix_caps alone puts the off corner of every bank near 1.2 kHz at fast_hot and below 10 Hz at typical and slow_cold. The group delay, which is what that corner would spoil, is referred to 10 kHz and stays under 1.4 % at every corner.

@@ -16,7 +16,7 @@ Six identical current-ratio transconductors simulate a singly terminated LC ladd
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/pudrix.toml BENCH --corner tt` at 3.3 V and 27 C. The trim bench chose code 4 at typical.
+Every figure below is from the schematic, since no block is drawn yet. They come from the typical corner (tt, 3.3 V, 27 C) of `signoff run signoff/pudrix.toml` as `.ci/run` makes it, where the trim bench chose code 4.
 
 | Figure | Bench | Typical | Limit |
 |---|---|---|---|
@@ -24,8 +24,8 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | -3 dB frequency, 20 MHz range, after trim | trim | 20.00 MHz | 19.0 to 21.0 MHz |
 | -3 dB frequency, 10 MHz range, before trim (code 4) | trim | 10.00 MHz | reported |
 | -3 dB frequency, 10 MHz range, after trim | trim | 10.00 MHz | 9.5 to 10.5 MHz |
-| Group delay deviation to half the cutoff, 20 MHz range | trim | 0.11 % | 3 % |
-| Group delay deviation to half the cutoff, 10 MHz range | trim | 0.33 % | 3 % |
+| Group delay deviation to half the cutoff, 20 MHz range | trim | 0.12 % | 3 % |
+| Group delay deviation to half the cutoff, 10 MHz range | trim | 0.34 % | 3 % |
 | Output noise, 10 kHz to 40 MHz, 20 MHz range | trim | 339 uV rms | 400 uV rms |
 | THD, 400 mVpp differential at 4 MHz, 20 MHz range | thd | -64.6 dBc | -45 dBc |
 | Supply ripple rejection at 2 MHz, worst of 20 mismatch samples | psrr | 36.0 dB | 36 dB |
@@ -33,7 +33,7 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | Gain at 2 MHz, whole IP in transient | function | -0.30 dB | -1 to 1 dB |
 | 80 MHz tone below the 2 MHz tone | function | 28.1 dB | 20 dB |
 
-The figures at every corner and the state of each row are in the report that `signoff run` writes (`build/signoff/pudrix/spec/table.md`). The rows not met yet are listed in `signoff/pending`.
+The same run meets every other row at all three corners on the schematic, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The supply rejection meets its limit with almost no margin, and `doc/failures.md` records what was tried. The row on the behavioural model stays open until the model exists, as `signoff/pending` lists. The whole `.ci/run` took 99 s of wall time on 8 cores.
 
 ## Set-up
 

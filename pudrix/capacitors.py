@@ -8,7 +8,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("pudrix_gm", "pudrix_caps", "pudrix_bias", "pudrix_buffer", "pudrix_pins")
 LADDER = (1.4631, 0.8427, 0.2926)
 TARGET = 20e6
-FREQUENCY = 1e6
+
+STATIC = """
+.param range=0
+VDD VDD 0 {vdd}
+VRANGE RANGEDRIVE 0 {vdd*range}
+VTRIM0 TRIMDRIVE0 0 0
+VTRIM1 TRIMDRIVE1 0 0
+VTRIM2 TRIMDRIVE2 0 {vdd}
+"""
 
 CELL = """
 VDD VDD 0 {vdd}
@@ -33,13 +41,7 @@ echo gm $&gm
 .endc
 """
 
-NODES = """
-.param range=0
-VDD VDD 0 {vdd}
-VRANGE RANGEDRIVE 0 {vdd*range}
-VTRIM0 TRIMDRIVE0 0 0
-VTRIM1 TRIMDRIVE1 0 0
-VTRIM2 TRIMDRIVE2 0 {vdd}
+NODES = STATIC + """
 XGIN CM CM V1P V1N V1P V1N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XG21 CM CM V1P V1N V1P V1N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XG12 CM CM V2P V2N V2P V2N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
@@ -79,13 +81,7 @@ def deck(title, body, parameters="", harness=True):
                       ".options method=gear reltol=1e-4", *cells, *fixture, body, ".end"])
 
 
-FILTER = """
-.param range=0
-VDD VDD 0 {vdd}
-VRANGE RANGEDRIVE 0 {vdd*range}
-VTRIM0 TRIMDRIVE0 0 0
-VTRIM1 TRIMDRIVE1 0 0
-VTRIM2 TRIMDRIVE2 0 {vdd}
+FILTER = STATIC + """
 XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 VREF IREF VDD 0 pudrix
 VSP SP CM dc 0 ac 0.5
 VSN SN CM dc 0 ac -0.5

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import math
 from pathlib import Path
 
 from pudrix import kit
@@ -48,7 +47,7 @@ def mos_deck(corner, device, length):
         "while vgs < 2.21",
         f"  alter vg dc = {sign} * vgs",
         "  op",
-        f"  let id = abs(i(vd))",
+        "  let id = abs(i(vd))",
         f"  let gm = abs(@n.xm.n{device}[gm])",
         f"  let gds = abs(@n.xm.n{device}[gds])",
         f"  let vth = abs(@n.xm.n{device}[vth])",

@@ -1,5 +1,3 @@
-import numpy as np
-
 from pudrix import bench, measure, thd
 
 EDGES = (2e-6, 5e-6)

@@ -1,5 +1,3 @@
-import numpy as np
-
 from pudrix import bench, measure
 
 TARGETS = {False: 20e6, True: 10e6}

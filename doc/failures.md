@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the first cut, with its cause and the fix that was kept.
+Each entry is a failure met while designing the first cut, with its cause and the fix that was kept. Every figure is from the schematic. Figures of a failure come from the runs made while designing it out (`signoff sim signoff/pudrix.toml BENCH --corner CORNER`, or a block deck where the entry says so), and figures after a fix come from `signoff run signoff/pudrix.toml` as `.ci/run` makes it.
 
 ## Common-mode loop starved at slow_cold
 
@@ -12,11 +12,11 @@ Loads of 0.5 um length, tried to cut the gate capacitance on the common-mode loo
 
 ## Common-mode loop margin of 55 degrees from the sense divider
 
-With 24 fF of bypass across each 1 Mohm sense resistor, the sense node formed a capacitive divider with the common-mode pair's gates and the resistor's own substrate capacitance. That put a pole-zero pair near 3 MHz and took 30 degrees at the crossover. The bypass is now 96 fF a side and the pair's degeneration 8 kohm a side, which lowers the loop's crossover. The margin is 55 to 62 degrees over the corners.
+With 24 fF of bypass across each 1 Mohm sense resistor, the sense node formed a capacitive divider with the common-mode pair's gates and the resistor's own substrate capacitance. That put a pole-zero pair near 3 MHz and took 30 degrees at the crossover. The bypass is now 96 fF a side and the pair's degeneration 8 kohm a side, which lowers the loop's crossover. The margin is 54 to 62 degrees over the corners.
 
 ## Group delay deviation of 2.3 % from capacitors sized on the plan's values
 
-Sizing each bank from the ladder alone left node 3, the smallest, with 0.37 pF of cell, switch and wiring capacitance on top of its 1.43 pF, so the ladder's ratios were wrong and the delay fell 2.3 % by half the cutoff in the 20 MHz range. Each node's capacitance was then measured in place with every transconductor input held at VCM, and each bank a is now the ladder value less that parasitic. The deviation is 0.11 % in the 20 MHz range at typical.
+Sizing each bank from the ladder alone left node 3, the smallest, with 0.37 pF of cell, switch and wiring capacitance on top of its 1.43 pF, so the ladder's ratios were wrong and the delay fell 2.3 % by half the cutoff in the 20 MHz range. Each node's capacitance was then measured in place with every transconductor input held at VCM, and each bank a is now the ladder value less that parasitic. The deviation is 0.12 % in the 20 MHz range at typical.
 
 ## Cutoff 0.7 % low from a ladder-only target
 

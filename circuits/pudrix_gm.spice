@@ -1,21 +1,81 @@
 .subckt pudrix_gm INP INN OUTP OUTN SENSEP SENSEN VD VB VCM BIAS1 BIAS2 VDD VSS
 
 * input pair
-XQ1 C1 INP E1 VSS npn13G2 Nx=2 ; two units, re of 130 ohm against R1
-XQ2 C2 INN E2 VSS npn13G2 Nx=2
+XQ1A C1 INP E1 VSS npn13G2 Nx=1 ; two single-emitter instances, re of 130 ohm against R1, offset down by sqrt 2
+XQ1B C1 INP E1 VSS npn13G2 Nx=1
+XQ2A C2 INN E2 VSS npn13G2 Nx=1
+XQ2B C2 INN E2 VSS npn13G2 Nx=1
 XR1A E1 TAIL1 VSS rppd w=2u l=11.34u ; 1.5 kohm, X = 0.30 V at 200 uA
 XR1B E2 TAIL1 VSS rppd w=2u l=11.34u
 XCE E1 E2 cap_cmim w=3.6u l=3.6u ; 19 fF lead cancels 0.4 degrees of excess phase at 20 MHz
 
 * translinear diodes and output pair
-XQ3A VDD VD C1 VSS npn13G2 Nx=8 ; two of eight units halve the base resistance noise
-XQ3B VDD VD C1 VSS npn13G2 Nx=8
-XQ4A VDD VD C2 VSS npn13G2 Nx=8
-XQ4B VDD VD C2 VSS npn13G2 Nx=8
-XQ5A K1 C1 TAIL2 VSS npn13G2 Nx=8 ; as Q3, carries half of IE2
-XQ5B K1 C1 TAIL2 VSS npn13G2 Nx=8
-XQ6A K2 C2 TAIL2 VSS npn13G2 Nx=8
-XQ6B K2 C2 TAIL2 VSS npn13G2 Nx=8
+* Each device is sixteen independent single-emitter instances, because the kit draws every
+* instance's area apart whatever its Nx. Sixteen leave each cell 2.5 % of area sigma a device.
+XQ3A VDD VD C1 VSS npn13G2 Nx=1 ; sixteen units as before, so the base resistance noise is unchanged
+XQ3B VDD VD C1 VSS npn13G2 Nx=1
+XQ3C VDD VD C1 VSS npn13G2 Nx=1
+XQ3D VDD VD C1 VSS npn13G2 Nx=1
+XQ3E VDD VD C1 VSS npn13G2 Nx=1
+XQ3F VDD VD C1 VSS npn13G2 Nx=1
+XQ3G VDD VD C1 VSS npn13G2 Nx=1
+XQ3H VDD VD C1 VSS npn13G2 Nx=1
+XQ3I VDD VD C1 VSS npn13G2 Nx=1
+XQ3J VDD VD C1 VSS npn13G2 Nx=1
+XQ3K VDD VD C1 VSS npn13G2 Nx=1
+XQ3L VDD VD C1 VSS npn13G2 Nx=1
+XQ3M VDD VD C1 VSS npn13G2 Nx=1
+XQ3N VDD VD C1 VSS npn13G2 Nx=1
+XQ3O VDD VD C1 VSS npn13G2 Nx=1
+XQ3P VDD VD C1 VSS npn13G2 Nx=1
+XQ4A VDD VD C2 VSS npn13G2 Nx=1
+XQ4B VDD VD C2 VSS npn13G2 Nx=1
+XQ4C VDD VD C2 VSS npn13G2 Nx=1
+XQ4D VDD VD C2 VSS npn13G2 Nx=1
+XQ4E VDD VD C2 VSS npn13G2 Nx=1
+XQ4F VDD VD C2 VSS npn13G2 Nx=1
+XQ4G VDD VD C2 VSS npn13G2 Nx=1
+XQ4H VDD VD C2 VSS npn13G2 Nx=1
+XQ4I VDD VD C2 VSS npn13G2 Nx=1
+XQ4J VDD VD C2 VSS npn13G2 Nx=1
+XQ4K VDD VD C2 VSS npn13G2 Nx=1
+XQ4L VDD VD C2 VSS npn13G2 Nx=1
+XQ4M VDD VD C2 VSS npn13G2 Nx=1
+XQ4N VDD VD C2 VSS npn13G2 Nx=1
+XQ4O VDD VD C2 VSS npn13G2 Nx=1
+XQ4P VDD VD C2 VSS npn13G2 Nx=1
+XQ5A K1 C1 TAIL2 VSS npn13G2 Nx=1 ; as Q3, carries half of IE2
+XQ5B K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5C K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5D K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5E K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5F K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5G K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5H K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5I K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5J K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5K K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5L K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5M K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5N K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5O K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5P K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ6A K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6B K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6C K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6D K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6E K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6F K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6G K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6H K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6I K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6J K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6K K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6L K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6M K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6N K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6O K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6P K2 C2 TAIL2 VSS npn13G2 Nx=1
 
 * cascode
 XQ7 OUTP VB K1 VSS npn13G2 Nx=8 ; eight units leave Q5 about 0.45 V
@@ -74,15 +134,5 @@ XM11 DSENSE DSENSE SD11 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd
 XRD11 VDD SD11 VSS rppd w=2u l=46.2u
 XM12 PG PG SD12 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u ; load unit as a diode, 1:4 to each side's loads
 XRD12 VDD SD12 VSS rppd w=2u l=46.2u
-
-* wire loads
-CwTAIL1 TAIL1 VSS 5f
-CwTAIL2 TAIL2 VSS 5f
-CwC1 C1 VSS 3f
-CwC2 C2 VSS 3f
-CwPG PG VSS 15f ; gate line along eight loads
-CwSENSE SENSE VSS 3f
-CwOUTP OUTP VSS 10f
-CwOUTN OUTN VSS 10f
 
 .ends pudrix_gm

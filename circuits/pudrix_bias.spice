@@ -19,25 +19,25 @@ XMrailpass gate_vcm RAILGATE rail_source VSS sg13_hv_nmos w=8u l=2u ng=1 as=3.84
 XRrailpass rail_source VSS VSS rppd w=2u l=193.2u ; 0.5 V, lowers the loop gain
 
 * rail drops
-XRdropvd VDD replica_source VSS rppd w=2u l=151.47u ; 0.393 V at 20 uA
+XRdropvd VDD replica_source VSS rppd w=2u l=176.52u ; 0.458 V at 20 uA
 XMreplica replica_source gate_vd gate_vd replica_source sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u ; vgs of the followers at 20 uA a unit
-XRdropvb gate_vd gate_vb VSS rppd w=2u l=119.48u ; 0.307 V at 20 uA
-XRdropvcm gate_vb gate_vcm VSS rppd w=2u l=82.73u ; 0.216 V at 20 uA
+XRdropvb gate_vd gate_vb VSS rppd w=2u l=84.84u ; 0.218 V at 20 uA, Q5 and Q7 equal at 125 C
+XRdropvcm gate_vb gate_vcm VSS rppd w=2u l=92.69u ; 0.242 V at 20 uA
 Cwgate_vd gate_vd VSS 5f
 Cwgate_vb gate_vb VSS 3f
 Cwgate_vcm gate_vcm VSS 3f
 
 * rail reference current
-XRcopy VDD copy_source VSS rppd w=2u l=151.47u ; equal to the first drop
+XRcopy VDD copy_source VSS rppd w=2u l=176.52u ; equal to the first drop
 XMcopy rail_sense gate_vd copy_source copy_source sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u ; equal to the replica
 XRsense rail_sense VSS VSS rppd w=2u l=464.05u ; 60 kohm for 20 uA
 
 * rail followers
-XRvd VDD VD VSS rppd w=2u l=46.39u ; 65 uA
+XRvd VDD VD VSS rppd w=2u l=54.06u ; 65 uA
 XMvd1 VSS gate_vd VD VD sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u ; 20 uA a unit at 5 uA load
 XMvd2 VSS gate_vd VD VD sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u
 XMvd3 VSS gate_vd VD VD sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u
-XRvb VDD VB VSS rppd w=2u l=83.08u ; 65 uA
+XRvb VDD VB VSS rppd w=2u l=80.23u ; 65 uA
 XMvb1 VSS gate_vb VB VB sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u ; 20 uA a unit at 5 uA load
 XMvb2 VSS gate_vb VB VB sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u
 XMvb3 VSS gate_vb VB VB sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u

@@ -10,9 +10,10 @@ XR1B E2 TAIL1 VSS rppd w=2u l=11.34u
 XCE E1 E2 cap_cmim w=3.6u l=3.6u ; 19 fF lead cancels 0.4 degrees of excess phase at 20 MHz
 
 * translinear diodes and output pair
-* Each device is sixteen independent single-emitter instances, because the kit draws every
-* instance's area apart whatever its Nx. Sixteen leave each cell 2.5 % of area sigma a device.
-XQ3A VDD VD C1 VSS npn13G2 Nx=1 ; sixteen units as before, so the base resistance noise is unchanged
+* Each device is 32 independent single-emitter instances, because the kit draws every
+* instance's area apart whatever its Nx. Thirty-two leave each cell 1.8 % of area sigma a device,
+* which holds the trimmed group delay under 3 % in every mismatch sample; sixteen did not.
+XQ3A VDD VD C1 VSS npn13G2 Nx=1
 XQ3B VDD VD C1 VSS npn13G2 Nx=1
 XQ3C VDD VD C1 VSS npn13G2 Nx=1
 XQ3D VDD VD C1 VSS npn13G2 Nx=1
@@ -28,6 +29,22 @@ XQ3M VDD VD C1 VSS npn13G2 Nx=1
 XQ3N VDD VD C1 VSS npn13G2 Nx=1
 XQ3O VDD VD C1 VSS npn13G2 Nx=1
 XQ3P VDD VD C1 VSS npn13G2 Nx=1
+XQ3Q VDD VD C1 VSS npn13G2 Nx=1
+XQ3R VDD VD C1 VSS npn13G2 Nx=1
+XQ3S VDD VD C1 VSS npn13G2 Nx=1
+XQ3T VDD VD C1 VSS npn13G2 Nx=1
+XQ3U VDD VD C1 VSS npn13G2 Nx=1
+XQ3V VDD VD C1 VSS npn13G2 Nx=1
+XQ3W VDD VD C1 VSS npn13G2 Nx=1
+XQ3X VDD VD C1 VSS npn13G2 Nx=1
+XQ3Y VDD VD C1 VSS npn13G2 Nx=1
+XQ3Z VDD VD C1 VSS npn13G2 Nx=1
+XQ3AA VDD VD C1 VSS npn13G2 Nx=1
+XQ3AB VDD VD C1 VSS npn13G2 Nx=1
+XQ3AC VDD VD C1 VSS npn13G2 Nx=1
+XQ3AD VDD VD C1 VSS npn13G2 Nx=1
+XQ3AE VDD VD C1 VSS npn13G2 Nx=1
+XQ3AF VDD VD C1 VSS npn13G2 Nx=1
 XQ4A VDD VD C2 VSS npn13G2 Nx=1
 XQ4B VDD VD C2 VSS npn13G2 Nx=1
 XQ4C VDD VD C2 VSS npn13G2 Nx=1
@@ -44,7 +61,23 @@ XQ4M VDD VD C2 VSS npn13G2 Nx=1
 XQ4N VDD VD C2 VSS npn13G2 Nx=1
 XQ4O VDD VD C2 VSS npn13G2 Nx=1
 XQ4P VDD VD C2 VSS npn13G2 Nx=1
-XQ5A K1 C1 TAIL2 VSS npn13G2 Nx=1 ; as Q3, carries half of IE2
+XQ4Q VDD VD C2 VSS npn13G2 Nx=1
+XQ4R VDD VD C2 VSS npn13G2 Nx=1
+XQ4S VDD VD C2 VSS npn13G2 Nx=1
+XQ4T VDD VD C2 VSS npn13G2 Nx=1
+XQ4U VDD VD C2 VSS npn13G2 Nx=1
+XQ4V VDD VD C2 VSS npn13G2 Nx=1
+XQ4W VDD VD C2 VSS npn13G2 Nx=1
+XQ4X VDD VD C2 VSS npn13G2 Nx=1
+XQ4Y VDD VD C2 VSS npn13G2 Nx=1
+XQ4Z VDD VD C2 VSS npn13G2 Nx=1
+XQ4AA VDD VD C2 VSS npn13G2 Nx=1
+XQ4AB VDD VD C2 VSS npn13G2 Nx=1
+XQ4AC VDD VD C2 VSS npn13G2 Nx=1
+XQ4AD VDD VD C2 VSS npn13G2 Nx=1
+XQ4AE VDD VD C2 VSS npn13G2 Nx=1
+XQ4AF VDD VD C2 VSS npn13G2 Nx=1
+XQ5A K1 C1 TAIL2 VSS npn13G2 Nx=1
 XQ5B K1 C1 TAIL2 VSS npn13G2 Nx=1
 XQ5C K1 C1 TAIL2 VSS npn13G2 Nx=1
 XQ5D K1 C1 TAIL2 VSS npn13G2 Nx=1
@@ -60,6 +93,22 @@ XQ5M K1 C1 TAIL2 VSS npn13G2 Nx=1
 XQ5N K1 C1 TAIL2 VSS npn13G2 Nx=1
 XQ5O K1 C1 TAIL2 VSS npn13G2 Nx=1
 XQ5P K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5Q K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5R K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5S K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5T K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5U K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5V K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5W K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5X K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5Y K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5Z K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5AA K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5AB K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5AC K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5AD K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5AE K1 C1 TAIL2 VSS npn13G2 Nx=1
+XQ5AF K1 C1 TAIL2 VSS npn13G2 Nx=1
 XQ6A K2 C2 TAIL2 VSS npn13G2 Nx=1
 XQ6B K2 C2 TAIL2 VSS npn13G2 Nx=1
 XQ6C K2 C2 TAIL2 VSS npn13G2 Nx=1
@@ -76,6 +125,22 @@ XQ6M K2 C2 TAIL2 VSS npn13G2 Nx=1
 XQ6N K2 C2 TAIL2 VSS npn13G2 Nx=1
 XQ6O K2 C2 TAIL2 VSS npn13G2 Nx=1
 XQ6P K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6Q K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6R K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6S K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6T K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6U K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6V K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6W K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6X K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6Y K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6Z K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6AA K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6AB K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6AC K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6AD K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6AE K2 C2 TAIL2 VSS npn13G2 Nx=1
+XQ6AF K2 C2 TAIL2 VSS npn13G2 Nx=1
 
 * cascode
 XQ7 OUTP VB K1 VSS npn13G2 Nx=8 ; eight units leave Q5 about 0.45 V
@@ -128,6 +193,7 @@ XM9 DSENSE SENSE SC9 VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.4p ad=4.8p ps=26u pd=
 XM10 PG VCM SC10 VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.4p ad=4.8p ps=26u pd=22u
 XRC9 SC9 TAILC VSS rppd w=2u l=61.6u ; 8 kohm sets the loop crossover
 XRC10 SC10 TAILC VSS rppd w=2u l=61.6u
+XCC SC9 SC10 cap_cmim w=14u l=14u ; 0.3 pF across the degeneration, a lead zero near 33 MHz for the loop's phase
 XMTC TAILC BIAS2 STC VSS sg13_hv_nmos w=32u l=2u ng=4 as=7.68p ad=7.68p ps=33.92u pd=33.92u ; sink unit, 100 uA
 XRTC STC VSS VSS rppd w=2u l=14u
 XM11 DSENSE DSENSE SD11 VDD sg13_hv_pmos w=16u l=1u ng=2 as=4.8p ad=4p ps=20u pd=17u ; load unit as a diode, balances M12

@@ -139,24 +139,20 @@ def group_delay(freq, response):
     return -np.gradient(np.unwrap(np.angle(h)), 2 * np.pi * f)
 
 
-def group_delay_deviation_pct(freq, response, f_cut, f_dc=10e3):
-    """100*max|tau - tau(f_dc)|/tau(f_dc) over f_dc..f_cut/2 (both ends interpolated in log f)."""
+def group_delay_deviation_pct(freq, response, f_cut):
+    """100*max|tau - tau0|/tau0 from the sweep's lowest point, whose delay is tau0, up to f_cut/2 (interpolated in log f)."""
     tau = group_delay(freq, response)
     f = np.asarray(freq, dtype=float)
-    f_cut, f_dc = _num(f_cut, "f_cut"), _num(f_dc, "f_dc")
-    f_hi = f_cut / 2
-    if f_dc <= 0 or f_hi <= f_dc:
-        raise MeasureError(f"need 0 < f_dc < f_cut/2, got f_dc={f_dc}, f_cut={f_cut}")
-    if f_dc < f[0] or f_hi > f[-1]:
-        raise MeasureError(f"f_dc={f_dc:g}..f_cut/2={f_hi:g} not inside the grid {f[0]:g}..{f[-1]:g}")
+    f_hi = _num(f_cut, "f_cut") / 2
     if f[0] <= 0:
         raise MeasureError("freq must be positive")
-    lf = np.log10(f)
-    tau_ref = np.interp(np.log10(f_dc), lf, tau)
+    if not f[0] < f_hi <= f[-1]:
+        raise MeasureError(f"f_cut/2={f_hi:g} is not inside the grid {f[0]:g}..{f[-1]:g}")
+    tau_ref = tau[0]
     if tau_ref <= 0:
-        raise MeasureError(f"reference group delay {tau_ref:g} s is not positive")
-    inside = tau[(f > f_dc) & (f < f_hi)]
-    t = np.concatenate([inside, [np.interp(np.log10(f_hi), lf, tau)]])
+        raise MeasureError(f"group delay {tau_ref:g} s at the lowest point is not positive")
+    inside = tau[f < f_hi]
+    t = np.concatenate([inside, [np.interp(np.log10(f_hi), np.log10(f), tau)]])
     return float(100 * np.max(np.abs(t - tau_ref)) / tau_ref)
 
 

@@ -7,19 +7,27 @@ PERIODS = 4
 
 
 def vce_lines(deck_text):
-    """Control lines that echo the largest collector-emitter voltage of every HBT in the deck."""
+    """Control lines that echo the largest and smallest collector-emitter voltage of every HBT in the deck."""
     texts = [deck_text, *netlist.read(bench.ROOT / "circuits/pudrix.spice", bench.environment("NETLIST"))]
     lines = []
     for index, (path, expression) in enumerate(netlist.collector_emitter(texts)):
-        lines += [f"let vce{index} = vecmax({expression})", f"echo vce {path} $&vce{index}"]
+        lines += [f"let most{index} = vecmax({expression})", f"let least{index} = vecmin({expression})",
+                  f"echo vce {path} $&most{index} $&least{index}"]
     return lines
 
 
-def largest_vce(log):
-    values = [float(line.split()[2]) for line in log.splitlines() if line.startswith("vce ")]
-    if not values:
+def vce_range(log):
+    """The largest and the smallest collector-emitter voltage over every HBT, with the smallest one's name."""
+    rows = [line.split() for line in log.splitlines() if line.startswith("vce ")]
+    if not rows:
         raise bench.BenchError("the run printed no collector-emitter voltage")
-    return max(values)
+    try:
+        largest = max(float(row[2]) for row in rows)
+        lowest = min(rows, key=lambda row: float(row[3]))
+    except (IndexError, ValueError):
+        raise bench.BenchError("a collector-emitter line could not be read") from None
+    print(f"lowest collector-emitter voltage: {lowest[1]}")
+    return largest, float(lowest[3])
 
 
 def tone_deck(header_text, code, amplitude, offset, tail):
@@ -38,7 +46,9 @@ def figures(offset):
     log = bench.run(deck, "thd")
     data = measure.read_wrdata(bench.folder() / "thd.txt", ["output"])
     yield "thd_dbc", measure.thd_dbc(data["scale"], data["output"], FREQUENCY, 5, PERIODS)
-    yield "vce_max_v", largest_vce(log)
+    largest, lowest = vce_range(log)
+    yield "vce_max_v", largest
+    yield "vce_min_v", lowest
 
 
 if __name__ == "__main__":

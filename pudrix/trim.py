@@ -1,7 +1,7 @@
 from pudrix import bench, measure
 
 TARGETS = {False: 20e6, True: 10e6}
-AC = ["VSP SP CM dc 0 ac 0.5", "VSN SN CM dc 0 ac -0.5", ".control", "ac dec 50 10k 200Meg",
+AC = ["VSP SP CM dc 0 ac 0.5", "VSN SN CM dc 0 ac -0.5", ".control", "ac dec 50 1 200Meg",
       "wrdata {file} v(outp,outn)", ".endc"]
 NOISE = ["VSP SP CM dc 0 ac 1", "VSN SN CM dc 0", ".control", "noise v(outp,outn) VSP dec 50 10k 40Meg",
          "setplot noise2", "echo noise_total $&onoise_total", ".endc"]

@@ -105,13 +105,23 @@ def test_group_delay():
     w = 2 * np.pi * F
     tau = sum(-pk.real / np.abs(1j * w - pk) ** 2 for pk in p)      # analytic, from the poles
     assert np.allclose(group_delay(F, h), tau, rtol=1e-3)
-    band = (F >= 10e3) & (F <= 5e6)
-    exact = 100 * np.max(np.abs(tau[band] - tau[np.argmin(abs(F - 10e3))])) / tau[band][0]
+    band = F <= 5e6
+    exact = 100 * np.max(np.abs(tau[band] - tau[0])) / tau[0]
     dev = group_delay_deviation_pct(F, h, 10e6)
     assert dev == pytest.approx(exact, abs=0.02) and 0.1 < dev < 0.4
-    x0 = 10e3 / 1e6                                                  # RC, fc = 1 MHz, at fc/2
+    x0 = F[0] / 1e6                                                  # RC, fc = 1 MHz, at fc/2
     assert group_delay_deviation_pct(F, rc(S, 1e6), 1e6) == pytest.approx(
         100 * (1 - (1 + x0 ** 2) / 1.25), abs=0.01)
+
+
+def doublet_delay(f, wz, wp):
+    w = 2 * np.pi * f
+    return 1 / wp / (1 + (w / wp) ** 2) - 1 / wz / (1 + (w / wz) ** 2)
+
+
+def analytic_deviation(f, tau, f_cut):
+    band = f <= f_cut / 2
+    return 100 * np.max(np.abs(tau[band] - tau[0])) / tau[0]
 
 
 def test_group_delay_low_frequency_corner():
@@ -121,14 +131,35 @@ def test_group_delay_low_frequency_corner():
     wz = 1 / (1 / wp - tau0)                         # lag doublet adds tau0 below ~20 kHz
     hd = h * (1 + S / wz) / (1 + S / wp)
     assert group_delay(F, hd)[0] == pytest.approx(2 * tau0, rel=0.01)
-    assert group_delay_deviation_pct(F, hd, 10e6, f_dc=10e3) > 30
-    assert group_delay_deviation_pct(F, hd, 10e6, f_dc=1e6) < 1      # hidden by a 1 MHz start
-    with pytest.raises(MeasureError):
-        group_delay_deviation_pct(F, hd, 10e6, f_dc=100)             # f_dc below the grid
+    tau = group_delay(F, h) + doublet_delay(F, wz, wp)
+    assert group_delay_deviation_pct(F, hd, 10e6) == pytest.approx(analytic_deviation(F, tau, 10e6), abs=0.5)
+    assert group_delay_deviation_pct(F, hd, 10e6) > 45
+    assert group_delay_deviation_pct(F[F >= 1e6], hd[F >= 1e6], 10e6) < 1   # hidden by a 1 MHz start
     with pytest.raises(MeasureError):
         group_delay_deviation_pct(F, hd, 10e9)                       # f_cut/2 above the grid
     with pytest.raises(MeasureError):
+        group_delay_deviation_pct(F, hd, 1e3)                        # f_cut/2 below the grid
+    with pytest.raises(MeasureError):
         group_delay(F, np.abs(h))                                    # no phase
+
+
+def test_group_delay_doublet_below_one_kilohertz():
+    f = np.logspace(0, 9, 451)                       # 1 Hz .. 1 GHz, 50 points/decade as the trim bench
+    s = 2j * np.pi * f
+    h, _ = bessel(s, 20e6)
+    tau0 = group_delay(f, h)[0]
+    wp = 2 * np.pi * 300
+    wz = 1 / (1 / wp - tau0)                         # a bank that comes back below 300 Hz doubles tau at DC
+    hd = h * (1 + s / wz) / (1 + s / wp)
+    assert group_delay(f, hd)[0] == pytest.approx(2 * tau0, rel=0.01)
+    tau = group_delay(f, h) + doublet_delay(f, wz, wp)
+    assert group_delay_deviation_pct(f, hd, 20e6) == pytest.approx(analytic_deviation(f, tau, 20e6), abs=0.5)
+    assert group_delay_deviation_pct(f, hd, 20e6) > 45
+    assert group_delay_deviation_pct(f, h, 20e6) < 0.4
+    above = f >= 10e3
+    assert group_delay_deviation_pct(f[above], hd[above], 20e6) < 0.4   # a 10 kHz start misses it
+    lead = h * (1 + s / wp) / (1 + s / wz)           # the same doublet with its sign swapped
+    assert group_delay_deviation_pct(f, lead, 20e6) > 100
 
 
 

@@ -31,7 +31,10 @@ def header(at_trim_point=False):
     return text
 
 
-def top(title, header_text, code, range_high, lines):
+DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 VREF IREF VDD 0 pudrix"
+
+
+def top(title, header_text, code, range_high, lines, dut=DUT):
     """A deck of the whole IP in its harness, with static pins and the bench's own sources and control lines.
 
     With range_high None the bench drives RANGEDRIVE itself."""
@@ -44,7 +47,7 @@ def top(title, header_text, code, range_high, lines):
         f".include {environment('NETLIST')}",
         f".include {ROOT}/circuits/pudrix.spice",
         f".include {ROOT}/benches/harness.spice",
-        "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 VREF IREF VDD 0 pudrix",
+        dut,
         "VDD VDD 0 {vdd}",
         *([] if range_high is None else [f"VRANGE RANGEDRIVE 0 {{{int(range_high)}*vdd}}"]),
         *[f"VTRIM{bit} TRIMDRIVE{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)],

@@ -47,6 +47,17 @@ def cmloop():
     yield "pm_deg", margin
 
 
+def cell_cmloop():
+    sweeps = measure.read_wrdata_blocks(folder() / "cell_cmloop.txt", ["node3"], 4)
+    margins = {}
+    for index, (code, range_high) in enumerate((c, r) for c in (0, 7) for r in (0, 1)):
+        loop = -sweeps[index]["node3"] / 2
+        margins[f"range {'10' if range_high else '20'} MHz, code {code}"] = measure.phase_margin(sweeps[index]["scale"], loop)
+    where, margin = measure.worst(margins)
+    print(f"worst loop: {where}")
+    yield "pm_deg", margin
+
+
 def integrator():
     data = measure.read_wrdata(folder() / "integrator.txt", ["node1", "node2", "node3"])
     gains = {node: float(np.abs(data[node][0])) for node in ("node1", "node2", "node3")}
@@ -78,7 +89,7 @@ def biasloop():
     yield "pm_deg", margin
 
 
-BENCHES = {"function": function, "psrr": psrr, "cmloop": cmloop, "integrator": integrator, "startup": startup, "biasloop": biasloop}
+BENCHES = {"function": function, "psrr": psrr, "cmloop": cmloop, "cell_cmloop": cell_cmloop, "integrator": integrator, "startup": startup, "biasloop": biasloop}
 
 
 def main(arguments):

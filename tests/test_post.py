@@ -82,3 +82,23 @@ def test_missing_files_fail(tmp_path, monkeypatch):
     for bench in post.BENCHES:
         with pytest.raises(MeasureError):
             figures(bench, tmp_path, monkeypatch)
+
+
+
+def test_cell_loop_margin_takes_the_worst_sweep(tmp_path, monkeypatch):
+    frequency = np.logspace(3, 9, 121)
+
+    def write_sweeps(margins):
+        with open(tmp_path / "cell_cmloop.txt", "w") as handle:
+            for margin in margins:
+                # crosses unity at exactly 10 MHz, where a delay leaves the given margin
+                loop = 1e7 / (1j * frequency) * np.exp(-1j * np.radians(90 - margin) * frequency / 1e7)
+                np.savetxt(handle, np.column_stack([frequency, -2 * loop.real, -2 * loop.imag]))
+
+    for margins in ((60, 70, 52, 65), (75, 48, 80, 62)):
+        write_sweeps(margins)
+        assert figures("cell_cmloop", tmp_path, monkeypatch)["pm_deg"] == pytest.approx(min(margins), abs=0.5)
+
+    write_sweeps((60, 70, 52))
+    with pytest.raises(MeasureError):
+        figures("cell_cmloop", tmp_path, monkeypatch)

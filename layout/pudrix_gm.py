@@ -134,7 +134,8 @@ class Kit:
             self.cells[name].name = name
         return name
 
-    def device(self, device, w=None, l=None):
+    def device(self, device, w=None, l=None, units=1):
+        """The PCell of a device, or of one of its units where it is drawn as equal parts in parallel."""
         p = device.params
         w, l = w or p.get("w"), l or p.get("l")
         if device.model == "npn13G2":
@@ -142,8 +143,8 @@ class Kit:
         if device.model == "cap_cmim":
             return self.cell("cmim", w=w, l=l)
         if device.model in ("rppd", "rhigh"):
-            return self.cell(device.model, w=w, l=l)
-        return self.cell("nmosHV" if device.model == "sg13_hv_nmos" else "pmosHV", w=w, l=l, ng=int(p["ng"]))
+            return self.cell(device.model, w=w / units, l=l)
+        return self.cell("nmosHV" if device.model == "sg13_hv_nmos" else "pmosHV", w=w / units, l=l, ng=int(p["ng"]) // units)
 
     def rects(self, name, layer):
         found = []
@@ -260,6 +261,7 @@ def tap(kit, key, name, net, pin_x, up):
 class Row:
     parts: list
     well: bool = False
+    like: tuple = None
 
     @property
     def bottom(self):
@@ -301,15 +303,18 @@ def linked_row(below, make):
     return Row(parts)
 
 
-def lanes(groups):
+def lanes(groups, shield=None):
     """Packing of (apart, [(net, x0, x1), ...]) groups into lanes, nearest lane first. A group goes
     whole into the first lane with room, or with apart set into new neighbouring lanes between
-    spacers, kept clear along the group, so that both partners see the same neighbours."""
+    shield tracks, one clear lane away on either side, so that both partners see the same
+    neighbours whatever lies beyond the shields."""
     packed = []
+    spacer = ("", shield[1], shield[2]) if shield else None
     for apart, group in groups:
         if apart:
-            spacer = [("", min(item[1] for item in group), max(item[2] for item in group))]
-            packed += ([] if packed and packed[-1][0][0] == "" else [spacer]) + [[item] for item in group] + [spacer]
+            if not (packed and packed[-1] == [shield]):
+                packed.append([shield])
+            packed += [[spacer]] + [[item] for item in group] + [[spacer], [shield]]
             continue
         for lane in packed:
             if all(x1 + GAP <= a or b + GAP <= x0 for _, x0, x1 in group for _, a, b in lane):
@@ -320,9 +325,10 @@ def lanes(groups):
     return packed
 
 
-def channel_groups(intervals, flip):
+def channel_groups(intervals, flip, shield):
     """Mirror partners first, in one lane, or apart where they overlap, with the nearer lane going
-    to each partner in turn from row to row."""
+    to each partner in turn from row to row and from one pair apart to the next. Where any partners
+    are apart, the pins of the shield net join its shield tracks."""
     spans = {net: (net, x0, x1) for net, x0, x1 in intervals}
     groups = []
     for left, right in PAIRS:
@@ -331,6 +337,9 @@ def channel_groups(intervals, flip):
             (_, a0, a1), (_, b0, b1) = pair
             overlap = b0 < a1 + GAP and a0 < b1 + GAP
             groups.append((overlap, pair[::-1] if overlap and flip else pair))
+            flip = flip != overlap
+    if any(apart for apart, _ in groups):
+        spans.pop(shield[0], None)
     return groups + [(False, [item]) for item in sorted(spans.values(), key=lambda item: (item[1], item[0]))]
 
 
@@ -366,13 +375,19 @@ class Floorplan:
                 channels_of.setdefault(pin.net, set()).add(number)
         self.trunked = {net for net, numbers in channels_of.items() if len(numbers) > 1}
 
-        # lanes of each channel
+        # lanes of each channel, mirror partners on mirror-equal spans
+        shield = ("VSS", -self.edge, self.edge)
         packed = []
         for _, _, pins in channels:
             spans = {}
             for pin in pins:
                 x0, x1 = spans.get(pin.net, (pin.x, pin.x))
                 spans[pin.net] = (min(x0, pin.x), max(x1, pin.x))
+            for left, right in PAIRS:
+                if left in spans and right in spans:
+                    (a0, a1), (b0, b1) = spans[left], spans[right]
+                    spans[left] = (min(a0, -b1), max(a1, -b0))
+                    spans[right] = (-spans[left][1], -spans[left][0])
             intervals = []
             for net, (x0, x1) in spans.items():
                 short = max(0.0, 0.5 - (x1 - x0)) / 2
@@ -380,30 +395,48 @@ class Floorplan:
                 if net in self.trunked:
                     x0, x1 = -self.edge if side(net) <= 0 else x0, self.edge if side(net) >= 0 else x1
                 intervals.append((net, x0, x1))
-            packed.append(lanes(channel_groups(intervals, len(packed) % 4 in (1, 2))))
+            packed.append(lanes(channel_groups(intervals, len(packed) % 4 in (1, 2), shield), shield))
+
+        # a row that stands in for another gets that row's channel depth on the given side
+        for index, row in enumerate(self.rows):
+            if row.like:
+                model, up = row.like
+                own = packed[2 * index + up]
+                other = packed[2 * next(k for k, each in enumerate(self.rows) if each is model) + up]
+                own += [[] for _ in range(len(other) - len(own))]
 
         # heights of rows and tracks
         y = 0.0
-        self.track_y = []
+        self.lane_y = []
         self.row_y = []
         for index, row in enumerate(self.rows):
             below, above = packed[2 * index], packed[2 * index + 1]
-            below_y = {net: snap(y + MARGIN + (len(below) - 0.5 - k) * LANE) for k, lane in enumerate(below) for net, _, _ in lane}
+            self.lane_y.append([snap(y + MARGIN + (len(below) - 0.5 - k) * LANE) for k in range(len(below))])
             origin = snap(y + 2 * MARGIN + len(below) * LANE - row.bottom)
             self.row_y.append(origin)
             y = origin + row.top + MARGIN
-            above_y = {net: snap(y + (k + 0.5) * LANE) for k, lane in enumerate(above) for net, _, _ in lane}
+            self.lane_y.append([snap(y + (k + 0.5) * LANE) for k in range(len(above))])
             y += len(above) * LANE + MARGIN
-            self.track_y += [below_y, above_y]
         self.height = y
+
+        # pins go to the nearest lane of their net
+        self.track_y = []
+        for number, channel in enumerate(packed):
+            tracks = {}
+            for k, lane in enumerate(channel):
+                for net, _, _ in lane:
+                    if net:
+                        tracks.setdefault(net, self.lane_y[number][k])
+            self.track_y.append(tracks)
 
         # trunks at the cell's sides
         trunk_spans = {}
-        for tracks in self.track_y:
-            for net, ty in tracks.items():
-                if net in self.trunked:
-                    low, high = trunk_spans.get(net, (ty, ty))
-                    trunk_spans[net] = (min(low, ty), max(high, ty))
+        for number, channel in enumerate(packed):
+            for ty, lane in zip(self.lane_y[number], channel):
+                for net, _, _ in lane:
+                    if net in self.trunked:
+                        low, high = trunk_spans.get(net, (ty, ty))
+                        trunk_spans[net] = (min(low, ty), max(high, ty))
         # Both sides go into one packing, the right one shifted clear of the left, so that mirror
         # partners and the two trunks of every other net lie at the same distance from the cell.
         shift = 2 * self.height + 100
@@ -435,11 +468,10 @@ class Floorplan:
         # tracks, stubs and trunk wires
         for number, (index, up, pins) in enumerate(channels):
             origin = self.row_y[index]
-            for lane in packed[number]:
+            for ty, lane in zip(self.lane_y[number], packed[number]):
                 for net, x0, x1 in lane:
                     if not net:
                         continue
-                    ty = self.track_y[number][net]
                     for tx in self.trunk_x.get(net, []):
                         x0, x1 = min(x0, tx), max(x1, tx)
                         self.shapes.append(square(VIA3, tx, ty, VIA))
@@ -504,10 +536,16 @@ def floorplan(devices, kit):
         drain, gate, source, _ = device.nodes
         return mos(kit, kit.device(device), name, drain, gate, source, device.model == "sg13_hv_pmos")
 
-    def dummy_transistor(template):
+    def split(name, count):
+        device = take(name)
+        drain, gate, source, _ = device.nodes
+        key = kit.device(device, units=count)
+        return tuple(mos(kit, key, name, drain, gate, source, device.model == "sg13_hv_pmos") for _ in range(count))
+
+    def dummy_transistor(template, units=1):
         pmos = devices[template].model == "sg13_hv_pmos"
         net = "VDD" if pmos else "VSS"
-        return mos(kit, kit.device(devices[template]), "dummy", net, net, net, pmos)
+        return mos(kit, kit.device(devices[template], units=units), "dummy", net, net, net, pmos)
 
     def pairs(names):
         return [(transistor(left), transistor(right)) for left, right in names]
@@ -518,16 +556,19 @@ def floorplan(devices, kit):
             source = device.nodes[2]
             source_of[device.name] = next(d.name for d in devices.values() if d.model == "rppd" and source in d.nodes[:2])
 
-    def source_resistor(template):
+    def source_resistor(template, units=1):
+        """The source resistor above each transistor, or one part of it above each unit."""
         def make(name, net):
+            device = devices[source_of[template if name == "dummy" else name]]
+            key, w = kit.device(device, units=units), device.params["w"] * 1e6 / units
             if name == "dummy":
-                device = devices[source_of[template]]
-                return resistor(kit, kit.device(device), "dummy", net, net, device.params["w"] * 1e6, linked=True)
-            device = take(source_of[name])
+                return resistor(kit, key, "dummy", net, net, w, linked=True)
+            if device.name not in used:
+                take(device.name)
             link = devices[name].nodes[2]
             other = next(node for node in device.nodes[:2] if node != link)
-            shared = sum(link in d.nodes for d in devices.values()) > 2
-            return resistor(kit, kit.device(device), device.name, link, other, device.params["w"] * 1e6, True, shared)
+            shared = units > 1 or sum(link in d.nodes for d in devices.values()) > 2
+            return resistor(kit, key, device.name, link, other, w, True, shared)
         return make
 
     def bipolar(name):
@@ -551,7 +592,8 @@ def floorplan(devices, kit):
     rows.append(mirrored_row(None, [(bipolar("Q2B"), bipolar("Q1B")), (dummy_bipolar(), dummy_bipolar())]))
 
     # Each R1 is two parallel halves of half the width, crossed about CE so that both share its
-    # centroid. The halves keep l/w and the head resistance, and the kit's 6 nm width bias makes
+    # centroid, with a dummy on either side of each pair of halves so that every half has the same
+    # neighbours. The halves keep l/w and the head resistance, and the kit's 6 nm width bias makes
     # the pair 0.3 % lower than one resistor.
     def halves(name, nets=None):
         device = devices["R1A"] if nets else take(name)
@@ -560,7 +602,7 @@ def floorplan(devices, kit):
 
     ce = take("CE")
     centre = capacitor(kit, kit.device(ce), "CE", *ce.nodes[:2])
-    rows.append(mirrored_row(centre, [halves("R1B"), halves("R1A"), halves("dummy", ("VSS", "VSS"))]))
+    rows.append(mirrored_row(centre, [halves("dummy", ("VSS", "VSS")), halves("R1B"), halves("R1A"), halves("dummy", ("VSS", "VSS"))]))
     rows.append(None)
 
     # Q3 to Q6 in eight rows, every unit opposite its mirror partner. Within a row the blocks of
@@ -573,10 +615,17 @@ def floorplan(devices, kit):
     units = {name: iter(names) for name, names in units.items()}
     partner = {"Q3": "Q4", "Q4": "Q3", "Q5": "Q6", "Q6": "Q5"}
     orders = (["Q6", "Q5", "Q4", "Q3"], ["Q5", "Q6", "Q3", "Q4"])
+    array = []
     for row in range(8):
         blocks = [orders[(row in (1, 2, 5, 6)) != (block % 2 == 1)] for block in range(count // 16)]
         half = [(bipolar(next(units[name])), bipolar(next(units[partner[name]]))) for order in blocks for name in order]
-        rows.append(mirrored_row(None, half + [(dummy_bipolar(), dummy_bipolar())]))
+        array.append(mirrored_row(None, half + [(dummy_bipolar(), dummy_bipolar())]))
+
+    # A row of dummies below and above the array, at the array's own row pitch, gives the outer
+    # rows the same neighbours as the inner ones.
+    below, above = (mirrored_row(None, [(dummy_bipolar(), dummy_bipolar()) for _ in range(count // 4 + 1)]) for _ in range(2))
+    below.like, above.like = (array[0], True), (array[-1], False)
+    rows += [below] + array + [above]
 
     # cascode
     rows += [mirrored_row(None, [(bipolar("Q7"), bipolar("Q8"))]), None]
@@ -587,9 +636,10 @@ def floorplan(devices, kit):
     loads.well = True
     rows += [loads, linked_row(loads, source_resistor("M11")), None]
 
-    # common-mode amplifier
-    amplifier = mirrored_row(None, pairs((("M9", "M10"),)) + [(dummy_transistor("M9"), dummy_transistor("M9"))])
-    rows += [amplifier, linked_row(amplifier, source_resistor("M9")), None]
+    # common-mode pair in two units each, M9 M10 M10 M9 between end dummies, each unit on its own
+    # half of the source resistor
+    amplifier = mirrored_row(None, [split("M10", 2), split("M9", 2), (dummy_transistor("M9", 2), dummy_transistor("M9", 2))])
+    rows += [amplifier, linked_row(amplifier, source_resistor("M9", 2)), None]
 
     # sense network, and what the netlist adds
     sense = sense_row(kit, take)

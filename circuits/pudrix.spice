@@ -12,10 +12,10 @@ XG32 V3N V3P V2P V2N V2P V2N VD VB VCM BIAS1 BIAS2 VDD VSS pudrix_gm
 XG23 V2P V2N V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD VSS pudrix_gm
 XGT3 V3N V3P V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD VSS pudrix_gm
 
-XCAPS V1P V1N V2P V2N V3P V3N RANGEON VSS pudrix_caps
+XCAPS V1P V1N V2P V2N V3P V3N RANGEON SWITCHON BIAS2 VDD VSS pudrix_caps
 XBUFFER V3P V3N OUTP OUTN BIAS2 VDD VSS pudrix_buffer
 XBIAS VREF IREF TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 VD VB VCM BIAS1 BIAS2 RAILGATE RAILGATE IE1GATE IE1GATE VDD VSS pudrix_bias
-XPINS RANGE TRIM0 TRIM1 TRIM2 RANGEON TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 VDD VSS pudrix_pins
+XPINS RANGE TRIM0 TRIM1 TRIM2 RANGEON SWITCHON TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 BIAS2 VDD VSS pudrix_pins
 
 * wire loads of the filter nodes and rails
 CWV1P V1P VSS 20f

@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 2
+SAMPLES ?= 20
 
-.PHONY: test signoff tables capacitors sim
+.PHONY: test signoff tables capacitors sim layout layout-png crossings mismatch
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -12,8 +14,22 @@ signoff:
 tables:
 	$(PYTHON) -m pudrix.tables
 
+# the drawn cell's extraction: signoff extract signoff/pudrix_gm.toml, then TRANSCONDUCTOR=build/extracted/pudrix_gm.spice
 capacitors:
-	$(PYTHON) -m pudrix.capacitors
+	$(PYTHON) -m pudrix.capacitors $(if $(TRANSCONDUCTOR),--transconductor $(TRANSCONDUCTOR))
 
 sim:
 	signoff sim signoff/pudrix.toml $(BENCH) --corner $(CORNER)
+
+layout:
+	$(PYTHON) layout/pudrix_gm.py
+
+layout-png: layout
+	klayout -b -rd gds=build/layout/pudrix_gm.gds -rd png=layout/pudrix_gm.png -r layout/picture.py
+
+# short runs: ONLY=sf CROSSING_BENCHES=integrator, or MISMATCH_BENCHES=offset SAMPLES=4
+crossings:
+	$(PYTHON) -m pudrix.crossings crossings --jobs $(JOBS) $(if $(ONLY),--only $(ONLY)) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES))
+
+mismatch:
+	$(PYTHON) -m pudrix.crossings mismatch --jobs $(JOBS) --samples $(SAMPLES) $(if $(MISMATCH_BENCHES),--benches $(MISMATCH_BENCHES))

@@ -15,7 +15,7 @@ XG23 VCM VCM V3P V3N S3P S3N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XGT3 V3N V3P V3P V3N S3P S3N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 
 * node 3 of pudrix_caps, bank b behind its series switch pair, plate ties and walks, every gate on RANGEON
-.param c3a=1.053p c3b=1.441p
+.param c3a=1.044p c3b=1.451p
 .param side3a={1e-6*(sqrt(0.0256+6e15*c3a)-0.16)/3}
 .param side3b={1e-6*(sqrt(0.0256+6e15*c3b)-0.16)/3}
 .param width3={2*2.35e7*c3b}

@@ -1,13 +1,13 @@
 .subckt pudrix_caps V1P V1N V2P V2N V3P V3N RANGEON SWITCHON BIAS2 VDD VSS
 
-* capacitance per side, from python3 -m pudrix.capacitors
-* Each bank a brings its node to the ladder's value at 305 uS, less the 0.4 pF or so that the
+* capacitance per side, from python3 -m pudrix.capacitors on the drawn cell's extraction
+* Each bank a brings its node to the ladder's value at 306 uS, less the 0.4 pF or so that the
 * cells, the off bank with its tie and walk, and the wiring add, and scaled by the whole filter's
 * measured cutoff. Bank b is scaled the same way in the 10 MHz range, which takes in the switch
 * zero at 1.9 GHz.
-.param c1a=6.656p c1b=7.135p
-.param c2a=3.695p c2b=4.111p
-.param c3a=1.053p c3b=1.441p
+.param c1a=6.760p c1b=7.181p
+.param c2a=3.740p c2b=4.138p
+.param c3a=1.044p c3b=1.451p
 
 * square side of one cap_cmim at 1.5 fF/um2 and 40 aF/um
 .param side1a={1e-6*(sqrt(0.0256+6e15*c1a/5)-0.16)/3}

@@ -1,3 +1,4 @@
+import argparse
 import math
 import re
 from pathlib import Path
@@ -74,11 +75,14 @@ end
 """
 
 
-def deck(title, body, parameters="", harness=True):
-    cells = [f".include {ROOT}/circuits/{block}.spice" for block in BLOCKS]
+def deck(title, body, parameters="", harness=True, transconductor=None):
+    paths = {block: Path(ROOT, "circuits", f"{block}.spice") for block in BLOCKS}
+    if transconductor:
+        paths["pudrix_gm"] = Path(transconductor).resolve()
+    cells = [f".include {path}" for path in paths.values()]
     fixture = [f".include {ROOT}/benches/harness.spice"] if harness else []
     return "\n".join([title, *kit.model_lines("tt"), ".temp 27", ".param vdd=3.3", parameters,
-                      ".options method=gear reltol=1e-4", *cells, *fixture, body, ".end"])
+                      ".options method=gear reltol=1e-4 rshunt=1e12", *cells, *fixture, body, ".end"])
 
 
 FILTER = STATIC + """
@@ -102,7 +106,7 @@ def present_banks():
     return {name: float(value) * 1e-12 for name, value in re.findall(r"\b(c\d[ab])=([\d.]+)p", text)}
 
 
-def main():
+def main(transconductor=None):
     """Bank values per side from the cell's gm at code 4, each node's capacitance in place and the
     whole filter's cutoffs at code 4.
 
@@ -110,12 +114,14 @@ def main():
     ladder predicts from the present nodes scale every node of a range alike, which takes in the
     switch zero, the cells' excess phase and their losses."""
     current = 100e-6 / measure.trim_factor(4)
-    log = kit.run(deck("pudrix_gm transconductance at code 4", CELL, f".param current={current}", harness=False), "build/capacitors/cell")
+    log = kit.run(deck("pudrix_gm transconductance at code 4", CELL, f".param current={current}", False, transconductor),
+                  "build/capacitors/cell")
     (gm,), = kit.values(log, "gm")
-    rows = {int(row[0]): row[1:] for row in kit.values(kit.run(deck("node capacitance", NODES), "build/capacitors/nodes"), "nodes")}
+    rows = {int(row[0]): row[1:] for row in kit.values(kit.run(deck("node capacitance", NODES, transconductor=transconductor), "build/capacitors/nodes"), "nodes")}
     sweeps = Path("build/capacitors/filter/filter.txt")
     sweeps.unlink(missing_ok=True)
-    kit.run(deck("whole filter at code 4", FILTER + f".include {ROOT}/circuits/pudrix.spice"), sweeps.parent)
+    kit.run(deck("whole filter at code 4", FILTER + f".include {ROOT}/circuits/pudrix.spice", transconductor=transconductor),
+            sweeps.parent)
     sweeps = measure.read_wrdata_blocks(sweeps, ["output"], 2)
     cutoffs = [measure.cutoff(sweep["scale"], sweep["output"]) for sweep in sweeps]
     needed = [2 * gm * element / (2 * math.pi * TARGET) for element in LADDER]
@@ -135,4 +141,6 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--transconductor", help="netlist of pudrix_gm in place of its schematic, such as its extraction")
+    main(parser.parse_args().transconductor)

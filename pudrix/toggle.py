@@ -1,7 +1,7 @@
 from pudrix import bench, measure, thd
 
-EDGES = (2e-6, 5e-6)
-STOP = 8e-6
+EDGES = (2e-6, 8e-6)
+STOP = 12e-6
 TOLERANCE = 20e-3
 NODES = ("v1", "v2", "v3")
 

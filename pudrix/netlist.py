@@ -66,11 +66,18 @@ def instances(texts, model="npn13g2"):
 
 
 def collector_emitter(texts):
-    """ngspice expressions for the collector-emitter voltage of every HBT."""
+    """ngspice expressions for the collector-emitter voltage of every HBT but the layout's shorted dummies."""
     expressions = []
     for path, nodes in instances(texts):
         collector, emitter = nodes["c"], nodes["e"]
-        expressions.append((path, f"v({collector})" if emitter == "0" else f"v({collector},{emitter})"))
+        if collector == emitter:
+            continue
+        if emitter == "0":
+            expressions.append((path, f"v({collector})"))
+        elif collector == "0":
+            expressions.append((path, f"-v({emitter})"))
+        else:
+            expressions.append((path, f"v({collector},{emitter})"))
     if not expressions:
         raise NetlistError("the netlist holds no npn13G2")
     return expressions

@@ -21,6 +21,13 @@ def test_hierarchical_names():
     assert found == {"xdut.x1.xq1": "v(xdut.mid,xdut.x1.e)", "xdut.x2.xq1": "v(out,xdut.x2.e)"}
 
 
+def test_shorted_dummies_are_left_out_and_ground_is_no_vector():
+    cell = CELL.replace("XR E VSS", "XD VSS VSS VSS VSS npn13G2 Nx=1\nXG VSS IN OUT VSS npn13G2 Nx=1\nXR E VSS")
+    found = dict(netlist.collector_emitter([DECK, cell]))
+    assert "xdut.x1.xd" not in found
+    assert found["xdut.x1.xg"] == "-v(xdut.mid)" and found["xdut.x2.xg"] == "-v(out)"
+
+
 def test_wrong_port_count_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.instances([DECK.replace("VDD 0 top", "0 top"), CELL])

@@ -82,7 +82,7 @@ def deck(title, body, parameters="", harness=True, transconductor=None):
     cells = [f".include {path}" for path in paths.values()]
     fixture = [f".include {ROOT}/benches/harness.spice"] if harness else []
     return "\n".join([title, *kit.model_lines("tt"), ".temp 27", ".param vdd=3.3", parameters,
-                      ".options method=gear reltol=1e-4 rshunt=1e12", *cells, *fixture, body, ".end"])
+                      ".options method=gear reltol=1e-4 rshunt=1e10", *cells, *fixture, body, ".end"])
 
 
 FILTER = STATIC + """

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the first cut, with its cause and the fix that was kept. Every figure is from the schematic. Figures of a failure come from the runs made while designing it out (`signoff sim signoff/pudrix.toml BENCH --corner CORNER`, or a block deck where the entry says so), and figures after a fix come from `signoff run signoff/pudrix.toml` as `.ci/run` makes it.
+Each entry is a failure met while designing, with its cause and the fix that was kept. Figures of a failure come from the runs made while designing it out (`signoff sim signoff/pudrix.toml BENCH --corner CORNER`, or a block deck where the entry says so), and figures after a fix come from `signoff run signoff/pudrix.toml` as `.ci/run` makes it. Every figure is from the schematic unless the entry says that it is from the extracted transconductor.
 
 ## Common-mode loop starved at slow_cold
 
@@ -24,11 +24,11 @@ After the wire loads were added to pudrix_gm, resizing the banks so that each no
 
 ## Switch fingers wider than the kit's 10 um
 
-The first switch layout used single fingers of 62 to 90 um, whose edges leak less, to bring the off bank's corner below 1 kHz at ff and 125 C. The kit's device limits give 10 um as the widest finger, so the switches now use fingers of 10 um or less. An AC run of pudrix_caps alone puts the off corner of every bank near 1.2 kHz at fast_hot and below 10 Hz at typical and slow_cold. The group delay, which is what that corner would spoil, is referred to 10 kHz and stays under 1.4 % at every corner.
+The first switch layout used single fingers of 62 to 90 um, whose edges leak less, to bring the off bank's corner below 1 kHz at ff and 125 C. The kit's device limits give 10 um as the widest finger, so the switches now use fingers of 10 um or less. An AC run of pudrix_caps alone puts the off corner of every bank near 1.2 kHz at fast_hot and below 10 Hz at typical and slow_cold. The group delay, which is what that corner would spoil, was then referred to 10 kHz, which hid the corner (see the entry on the off bank below).
 
 ## Supply rejection of 36.0 dB, at the limit
 
-The worst of 20 mismatch samples at typical rejects 50 mV of supply ripple by 36.02 dB, so the row is met with no margin. In that sample the BIAS1 line carries 1.3 mV of ripple at 2 MHz, and with the line held by an ideal source the same sample rejects 57 dB. The ripple is a 0.18 % modulation of the whole IE1 loop current, which the loop, crossing over near 1 MHz, does not correct at 2 MHz. Four things were tried on that sample and none is kept: four diode units on the line made it worse (33.7 dB), because the four times larger mirror outputs carry four times the ripple current; PMOS cascodes on the mirror outputs, a 1 pF bypass from the mirror gate to VDD and ideal tails in both error amplifiers each changed the output ripple by less than 2 %. The source of the loop's ripple is not found yet.
+The worst of 20 mismatch samples at typical rejects 50 mV of supply ripple by 36.02 dB, so the row is met with no margin. In that sample the BIAS1 line carries 1.3 mV of ripple at 2 MHz, and with the line held by an ideal source the same sample rejects 57 dB. The ripple is a 0.18 % modulation of the whole IE1 loop current, which the loop, crossing over near 1 MHz, does not correct at 2 MHz. Four things were tried on that sample and none is kept: four diode units on the line made it worse (33.7 dB), because the four times larger mirror outputs carry four times the ripple current; PMOS cascodes on the mirror outputs, a 1 pF bypass from the mirror gate to VDD and ideal tails in both error amplifiers each changed the output ripple by less than 2 %. The source was found later. The ripple only becomes differential through the DC imbalance that the mismatch of the translinear quad leaves along the ladder, and with the quad built from independent single-emitter instances the same row rejects 53 dB at worst (see the entries on the quad below).
 
 ## wrdata read in the wrong layout
 
@@ -37,3 +37,43 @@ The startup bench reported 3074 mA. ngspice's wrdata joined `v(outp)+v(outn) -i(
 ## ngspice crash on .nodeset
 
 A `.nodeset` on the filter nodes, added to help the operating point at fast_hot, made ngspice 45 end with a segmentation fault as soon as the kit's models and the full netlist were loaded. The nodesets were removed. The operating point converges at every corner with `method=gear`, which the configuration sets for every run.
+
+## Common-mode loop margin lost to a starved sink
+
+To bring the common-mode loop back to its 60 degree design target, the pair's degeneration was first raised from 8 to 12 kohm a side. The margin rose to 61.3 degrees at fast_hot, but at slow_cold the 0.6 V across each resistor left the pair's sink unit 0.13 V and pushed it into triode. The nodes then sat 0.26 V below VCM, and the 84 degrees reported there came from a loop that had lost its gain. The degeneration went back to 8 kohm and 0.3 pF across the pair's sources now adds a lead zero near 33 MHz. A sweep of that capacitor at fast_hot gave 66.7, 70.9, 74.7 and 76.7 degrees for sides of 10, 12, 14 and 16 um, and 51.7 degrees at 28 um, where the crossover jumped to 56 MHz. The 14 um square was kept (cmloop bench, schematic).
+
+## Group delay of 3.02 % in one mismatch sample with sixteen quad instances
+
+With Q3 to Q6 built from sixteen single-emitter instances, eight samples of the trim bench at typical gave one sample at 3.02 % group delay in the 10 MHz range and 66 mV of output offset, while the others stayed at 1.4 % or less. Its delay was flat to 1 MHz and rose 3 % by 5 MHz, a change of shape that the trim does not take out. Thirty-two instances a device brought the same eight samples to 1.40 % at worst and the offset to 29 mV at worst (trim and offset benches, schematic).
+
+## Operating point of the extracted cell in gmin stepping
+
+With the extracted pudrix_gm in all six positions, every operating point went through dynamic gmin stepping and one AC deck of the trim bench took a minute, which left one mismatch sample of the trim bench unfinished after 30 minutes. A 1 Tohm shunt on every node (`rshunt=1e12` in the configuration's options) brought one deck down to 11 s with the same cutoff to 0.001 %. The cmloop bench at fast_hot then still failed its operating point at code 7, where every stepping method gave up and the transient operating point ended in NaN. A 100 pS shunt (`rshunt=1e10`) brings that case in within 19 s.
+
+## Off bank back below 1 kHz at fast_hot
+
+With the group delay referred to 1 Hz, the trim bench at fast_hot gave a deviation of 55.3 % in the 20 MHz range, because the off bottom plate was held only by its switch's leakage. Each plate is now tied to its own node by a minimum sg13_hv PMOS, and the same run gives 0.48 % (trim bench, schematic).
+
+## A tie that turned on before its switch opened
+
+In the first soft close the switch gate followed RANGEON down about 15 ns late, so for that time a tie joined a node to a closed switch. A transient of the range_toggle deck at tt, run outside signoff, showed node 3's common mode falling 85 mV as RANGE went low. The switch gate is now a NOR on RANGEB and RANGEON a NAND on the inverted gate, so the ties turn on only once the switches are off. Node 3 then falls 31 mV, from the switches' own channel charge.
+
+## Switch gate edge kicking node 3
+
+A switch gate rising in 7 ns coupled into the plates before the channels formed. Node 3 jumped 27 mV in a range_toggle transient at fast_hot, run outside signoff, and the settling time grew to 2.27 us. The driver's pull-up was narrowed so that the gate rises in about 100 ns.
+
+## Walk current taking headroom from the cascodes
+
+The charge that the walks draw through the banks comes from the cells' loads, and node 1 sags while it flows. Walks of about 1.2 us left the output cascodes Q7 and Q8 of the node 1 cells at 0.229 V at fast_hot and 0.204 V at ss, 125 C and 3.0 V (range_toggle bench), against 0.262 and 0.257 V before the change. The node 1 walk was slowed to 0.7 times its current and the timer lengthened, which gives 0.239 and 0.221 V. The figure has no row, and the device is still active there.
+
+## Operating point lost with RANGE high
+
+After the walks were resized, the node capacitance run of `pudrix/capacitors.py` failed with "Transient op failed". The NAND and NOR of the switch logic each left their middle series node held by no device in one state. A small PMOS and NMOS on RANGEB now hold those nodes.
+
+## Output pair near saturation at the hot corners
+
+With VB 0.3 V below VD, the whole loss of VBE at 125 C fell on Q5 and Q6, which sat at 0.27 V collector-emitter at fast_hot and 0.28 V at ss, 125 C and 3.0 V. VB now sits 0.218 V below VD, where Q5 and Q7 are equal at 125 C, and VD sits 0.46 V above VCM instead of 0.52 V to pay for it. An operating-point deck of the whole IP at code 4 puts Q5 and Q7 at 0.36 V or more, and Q1 at 0.51 V or more, at fast_hot, at ss, 125 C and 3.0 V, and at ff, 125 C and 3.0 V. The signal and the range edge still take the cascodes lower for a moment (see the walk entry above).
+
+## Shorted layout dummies in the collector-emitter record
+
+The first thd and range_toggle runs on the extracted transconductor ended in an ngspice error, `vecmax(v(0))`. The extraction keeps the dummy HBTs of the quad array, whose collector and emitter are both on VSS, and the record asked for the voltage of ground. Devices whose collector and emitter are one net are now left out of the record, and a collector on ground is written as the negative emitter voltage.

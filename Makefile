@@ -8,8 +8,8 @@ SAMPLES ?= 20
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/pudrix.toml
+signoff: layout
+	status=0; for configuration in signoff/pudrix_gm.toml signoff/pudrix.toml; do signoff run $$configuration || status=1; done; exit $$status
 
 tables:
 	$(PYTHON) -m pudrix.tables

@@ -77,3 +77,7 @@ With VB 0.3 V below VD, the whole loss of VBE at 125 C fell on Q5 and Q6, which 
 ## Shorted layout dummies in the collector-emitter record
 
 The first thd and range_toggle runs on the extracted transconductor ended in an ngspice error, `vecmax(v(0))`. The extraction keeps the dummy HBTs of the quad array, whose collector and emitter are both on VSS, and the record asked for the voltage of ground. Devices whose collector and emitter are one net are now left out of the record, and a collector on ground is written as the negative emitter voltage.
+
+## Operating point of the extracted filter in the cmloop bench at fast_hot
+
+With the extracted pudrix_gm in all six positions, one CI run met every row but cm_loop_pm at fast_hot, where the cmloop bench's twelve operating points (codes 0 and 7, both ranges, three nodes) did not all converge and the run hit its 30 minute time-out. A failing point gives up in dynamic and true gmin stepping and in source stepping, and the transient operating point then ends in NaN in an npn13G2 of an input cell. Which of the twelve points fails changes with small changes of the options. Decks of the bench run outside signoff gave these results: a 1 Tohm shunt converged on the first six points and failed code 7, a 100 pS shunt failed from the fourth point on, the KLU solver failed every code 7 point with a 100 pS or 1 Tohm shunt, more gmin steps made it worse, and driving the code and range through altered sources instead of a reset failed the first point. The filter's benches therefore stay on the transconductor's schematic, where every point converges, and `signoff/pending` lists the extracted filter.

@@ -117,7 +117,8 @@ def main(transconductor=None):
     log = kit.run(deck("pudrix_gm transconductance at code 4", CELL, f".param current={current}", False, transconductor),
                   "build/capacitors/cell")
     (gm,), = kit.values(log, "gm")
-    rows = {int(row[0]): row[1:] for row in kit.values(kit.run(deck("node capacitance", NODES, transconductor=transconductor), "build/capacitors/nodes"), "nodes")}
+    log = kit.run(deck("node capacitance", NODES, transconductor=transconductor), "build/capacitors/nodes")
+    rows = {int(row[0]): row[1:] for row in kit.values(log, "nodes")}
     sweeps = Path("build/capacitors/filter/filter.txt")
     sweeps.unlink(missing_ok=True)
     kit.run(deck("whole filter at code 4", FILTER + f".include {ROOT}/circuits/pudrix.spice", transconductor=transconductor),

@@ -48,7 +48,7 @@ With Q3 to Q6 built from sixteen single-emitter instances, eight samples of the 
 
 ## Operating point of the extracted cell in gmin stepping
 
-With the extracted pudrix_gm in all six positions, every operating point went through dynamic gmin stepping and one AC deck of the trim bench took a minute, which left one mismatch sample of the trim bench unfinished after 30 minutes. A 1 Tohm shunt on every node (`rshunt=1e12` in the configuration's options) brought one deck down to 11 s with the same cutoff to 0.001 %. The cmloop bench at fast_hot then still failed its operating point at code 7, where every stepping method gave up and the transient operating point ended in NaN. A 100 pS shunt (`rshunt=1e10`) brings that case in within 19 s.
+With the extracted pudrix_gm in all six positions, every operating point went through dynamic gmin stepping and one AC deck of the trim bench took a minute, which left one mismatch sample of the trim bench unfinished after 30 minutes. A 1 Tohm shunt on every node (`rshunt=1e12` in the configuration's options) brought one deck down to 11 s with the same cutoff to 0.001 %. The cmloop bench at fast_hot then still failed its operating point at code 7, where every stepping method gave up and the transient operating point ended in NaN. A 100 pS shunt (`rshunt=1e10`) brought that case in within 19 s in a deck of its own, but not in the whole bench (see the last entry).
 
 ## Off bank back below 1 kHz at fast_hot
 

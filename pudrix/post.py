@@ -35,18 +35,6 @@ def psrr():
     yield "rejection_db", measure.worst(rejection)[1]
 
 
-def cmloop():
-    sweeps = measure.read_wrdata_blocks(folder() / "cmloop.txt", ["node1", "node2", "node3"], 12)
-    margins = {}
-    for index, (code, range_high, node) in enumerate((c, r, n) for c in (0, 7) for r in (0, 1) for n in (1, 2, 3)):
-        sweep = sweeps[index]
-        loop = -sweep[f"node{node}"] / 2
-        margins[f"node {node}, range {'10' if range_high else '20'} MHz, code {code}"] = measure.phase_margin(sweep["scale"], loop)
-    where, margin = measure.worst(margins)
-    print(f"worst loop: {where}")
-    yield "pm_deg", margin
-
-
 def cell_cmloop():
     sweeps = measure.read_wrdata_blocks(folder() / "cell_cmloop.txt", ["node3"], 4)
     margins = {}
@@ -89,7 +77,7 @@ def biasloop():
     yield "pm_deg", margin
 
 
-BENCHES = {"function": function, "psrr": psrr, "cmloop": cmloop, "cell_cmloop": cell_cmloop, "integrator": integrator, "startup": startup, "biasloop": biasloop}
+BENCHES = {"function": function, "psrr": psrr, "cell_cmloop": cell_cmloop, "integrator": integrator, "startup": startup, "biasloop": biasloop}
 
 
 def main(arguments):

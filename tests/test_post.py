@@ -52,32 +52,6 @@ def test_startup_settling(tmp_path, monkeypatch):
     assert result["settle_us"] == pytest.approx(math.log(1.6 / 20e-3), rel=0.02)
 
 
-def test_loop_margins_pick_the_worst(tmp_path, monkeypatch):
-    frequency = np.logspace(3, 9, 121)
-    s = 2j * np.pi * frequency
-
-    def returned(second_pole):
-        return -100 / (1 + s / 2e5) / (1 + s / second_pole)
-
-    sweeps = [returned(2 * np.pi * (3e6 if index == 5 else 1e8)) for index in range(12)]
-    with open(tmp_path / "cmloop.txt", "w") as handle:
-        for sweep in sweeps:
-            np.savetxt(handle, np.column_stack([frequency, 2 * sweep.real, 2 * sweep.imag] * 3))
-    low, high = 1e3, 1e9
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        loop = 100 / abs((1 + 2j * math.pi * middle / 2e5) * (1 + 1j * middle / 3e6))
-        low, high = (middle, high) if loop > 1 else (low, middle)
-    expected = 180 - math.degrees(math.atan(2 * math.pi * low / 2e5)) - math.degrees(math.atan(low / 3e6))
-    assert figures("cmloop", tmp_path, monkeypatch)["pm_deg"] == pytest.approx(expected, abs=1)
-
-    with open(tmp_path / "cmloop.txt", "w") as handle:
-        for sweep in sweeps[:11]:
-            np.savetxt(handle, np.column_stack([frequency, 2 * sweep.real, 2 * sweep.imag] * 3))
-    with pytest.raises(MeasureError):
-        figures("cmloop", tmp_path, monkeypatch)
-
-
 def test_missing_files_fail(tmp_path, monkeypatch):
     for bench in post.BENCHES:
         with pytest.raises(MeasureError):

@@ -1,0 +1,71 @@
+import math
+
+import numpy as np
+import pytest
+
+from pudrix import bench, cmloop
+from pudrix.measure import MeasureError
+
+FREQUENCY = np.logspace(3, 9, 121)
+
+
+def returned(second_pole):
+    s = 2j * np.pi * FREQUENCY
+    return -100 / (1 + s / 2e5) / (1 + s / (2 * np.pi * second_pole))
+
+
+def expected_margin(second_pole):
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        loop = 100 / abs((1 + 2j * math.pi * middle / 2e5) * (1 + 1j * middle / second_pole))
+        low, high = (middle, high) if loop > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(2 * math.pi * low / 2e5)) - math.degrees(math.atan(low / second_pole))
+
+
+def fake_run(tmp_path, poles, sweeps=3):
+    """A stand-in for ngspice that writes the returned common mode of each node, per deck."""
+    def run(deck, name):
+        assert "alter @VTEST3[acmag] = 1" in deck
+        with open(tmp_path / f"{name}.txt", "w") as handle:
+            for node in range(1, sweeps + 1):
+                columns = []
+                for written in (1, 2, 3):
+                    wave = returned(poles.get((name, node), 1e8) if written == node else 1e8)
+                    columns += [FREQUENCY, 2 * wave.real, 2 * wave.imag]
+                np.savetxt(handle, np.column_stack(columns))
+        return ""
+    return run
+
+
+def margin(tmp_path, monkeypatch, poles, sweeps=3):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(bench, "header", lambda: "")
+    monkeypatch.setattr(bench, "run", fake_run(tmp_path, poles, sweeps))
+    return dict(cmloop.figures())["pm_deg"]
+
+
+def test_the_worst_loop_is_found_wherever_it_is(tmp_path, monkeypatch):
+    for where in (("cmloop_code0_20", 1), ("cmloop_code7_10", 3)):
+        found = margin(tmp_path, monkeypatch, {where: 3e6})
+        assert found == pytest.approx(expected_margin(3e6), abs=1)
+        assert found < expected_margin(1e8) - 10
+
+
+def test_two_poor_loops_in_both_orders(tmp_path, monkeypatch):
+    first = {("cmloop_code0_20", 2): 3e6, ("cmloop_code7_20", 2): 6e6}
+    second = {("cmloop_code0_20", 2): 6e6, ("cmloop_code7_20", 2): 3e6}
+    for poles in (first, second):
+        assert margin(tmp_path, monkeypatch, poles) == pytest.approx(expected_margin(3e6), abs=1)
+
+
+def test_a_missing_sweep_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        margin(tmp_path, monkeypatch, {}, sweeps=2)
+
+
+def test_a_deck_drives_each_node_alone():
+    lines = cmloop.control("deck")
+    alters = [line for line in lines if line.startswith("alter")]
+    assert alters == [f"alter @VTEST{other}[acmag] = {int(other == node)}" for node in (1, 2, 3) for other in (1, 2, 3)]

@@ -80,4 +80,6 @@ The first thd and range_toggle runs on the extracted transconductor ended in an 
 
 ## Operating point of the extracted filter in the cmloop bench at fast_hot
 
-With the extracted pudrix_gm in all six positions, one CI run met every row but cm_loop_pm at fast_hot, where the cmloop bench's twelve operating points (codes 0 and 7, both ranges, three nodes) did not all converge and the run hit its 30 minute time-out. A failing point gives up in dynamic and true gmin stepping and in source stepping, and the transient operating point then ends in NaN in an npn13G2 of an input cell. Which of the twelve points fails changes with small changes of the options. Decks of the bench run outside signoff gave these results: a 1 Tohm shunt converged on the first six points and failed code 7, a 100 pS shunt failed from the fourth point on, the KLU solver failed every code 7 point with a 100 pS or 1 Tohm shunt, more gmin steps made it worse, and driving the code and range through altered sources instead of a reset failed the first point. The filter's benches therefore stay on the transconductor's schematic, where every point converges, and `signoff/pending` lists the extracted filter.
+With the extracted pudrix_gm in all six positions, one CI run met every row but cm_loop_pm at fast_hot, where the cmloop bench's twelve operating points (codes 0 and 7, both ranges, three nodes) did not all converge and the run hit its 30 minute time-out. A failing point gives up in dynamic and true gmin stepping and in source stepping, and the transient operating point then ends in NaN in an npn13G2 of an input cell. Which of the twelve points fails changes with small changes of the options. Decks of the bench run outside signoff gave these results: a 1 Tohm shunt converged on the first six points and failed code 7, a 100 pS shunt failed from the fourth point on, the KLU solver failed every code 7 point with a 100 pS or 1 Tohm shunt, more gmin steps made it worse, and driving the code and range through altered sources instead of a reset failed the first point. The filter's benches at first stayed on the transconductor's schematic, where every point converges.
+
+The cmloop bench is now a command bench (`pudrix/cmloop.py`) that runs each code and range in an ngspice of its own. Only the AC magnitude of the loop-break sources changes between the three nodes of a deck, so there is no reset and one operating point serves all three sweeps. On the extracted cell the four decks at fast_hot converged in 3.5 minutes and gave 69.8 degrees, against 74.6 degrees on the schematic (cmloop bench).

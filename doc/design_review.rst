@@ -209,11 +209,11 @@ The same review found what holds: a tie 20 times more conductive than the off sw
 the plate settling again in 14 to 39 us.
 
 The statuses of DR12 to DR17, R1 and R2 rest on these runs. The rows named under "Test or run"
-were met in ``signoff run signoff/pudrix.toml`` on the schematic. The same configuration with
-the extracted pudrix_gm in all six positions, run once, met every row but cm_loop_pm at fast_hot,
-whose operating point timed out, and its worst ripple rejection of 20 samples was 46.65 dB. The
+were met in ``signoff run signoff/pudrix.toml`` on the schematic, and again with the extracted
+pudrix_gm in all six positions once the cmloop bench gave each code and range an ngspice of its
+own. On the extracted cell the worst ripple rejection of 20 samples is 46.65 dB. The
 per-block ripple figures of DR13 come from the supply bench over 20 samples at typical, on the
 schematic before the off-bank change. The figures of DR14 come from an operating-point deck of
 the whole IP at code 4 and from the range_toggle bench on the extracted cell at ss, 125 C and
-3.0 V. The crossings of DR16 and R1 are those of the crossings document, on the schematic, and the
+3.0 V. The crossings of DR16 and R1 are those of the crossings document, on the extracted cell, and the
 mismatch spread of DR17 is in the same document.

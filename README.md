@@ -6,7 +6,7 @@ Six identical current-ratio transconductors simulate a singly terminated LC ladd
 
 RANGE switches bank b of each node to VSS through sg13_hv NMOS switches. An off bank's bottom plate is tied to its own node by a small PMOS, so the bank loads its node at no frequency. When RANGE rises, a current from the BIAS2 line walks each plate down to VSS and the switches close about 2.6 us later, so the node's common mode barely moves. When RANGE falls, the switches open at once and the ties turn on after them.
 
-The transconductor is drawn by `layout/pudrix_gm.py`, a gdstk script that places the kit's devices and joins them with straight wires. It covers 98,100 um2, and its own configuration checks DRC, LVS and the common-mode loop of two extracted cells with the third node's capacitors. The filter's benches still simulate the schematic of every block, because with the extracted cell in all six positions the operating point of the cmloop bench at fast_hot with code 7 does not converge. A CI run of the filter on the extracted cell, made once, met every other row, with the worst ripple rejection of 20 samples at 46.65 dB.
+The transconductor is drawn by `layout/pudrix_gm.py`, a gdstk script that places the kit's devices and joins them with straight wires. It covers 98,100 um2, and its own configuration checks DRC, LVS and the common-mode loop of two extracted cells with the third node's capacitors. The filter's configuration extracts the drawn cell and simulates it in all six positions, with the other blocks from their schematics.
 
 ![pudrix_gm layout](layout/pudrix_gm.png)
 
@@ -22,28 +22,28 @@ The transconductor is drawn by `layout/pudrix_gm.py`, a gdstk script that places
 
 ## Results
 
-The filter's figures below come from `signoff run signoff/pudrix.toml` as `.ci/run` makes it, on the schematic of every block. The typical column is tt, 3.3 V, 27 C, where the trim bench chose code 4, and the worst column names its corner. Mismatch rows are the worst of their fixed-seed samples at typical. The drawn cell's figures come from `signoff run signoff/pudrix_gm.toml` on its extracted netlist.
+The filter's figures below come from `signoff run signoff/pudrix.toml` as `.ci/run` makes it, with the extracted pudrix_gm in all six positions and the other blocks from their schematics. The typical column is tt, 3.3 V, 27 C, where the trim bench chose code 4, and the worst column names its corner. Mismatch rows are the worst of their fixed-seed samples at typical. The drawn cell's figures come from `signoff run signoff/pudrix_gm.toml` on its extracted netlist.
 
 | Figure | Bench | Typical | Worst | Limit |
 |---|---|---|---|---|
-| -3 dB frequency, 20 MHz range, after trim | trim | 19.65 MHz | 19.65 to 20.24 MHz over the corners | 19.0 to 21.0 MHz |
-| -3 dB frequency, 10 MHz range, after trim | trim | 9.88 MHz | 9.88 to 10.16 MHz over the corners | 9.5 to 10.5 MHz |
-| Trimmed cutoffs over 8 mismatch samples | trim | | 19.60 to 20.33 and 9.85 to 10.22 MHz | as above |
-| Group delay deviation from 1 Hz to half the cutoff, 20 MHz range | trim | 0.44 % | 0.69 % (fast_hot), 1.40 % (mismatch) | 3 % |
-| Group delay deviation from 1 Hz to half the cutoff, 10 MHz range | trim | 0.54 % | 0.87 % (fast_hot), 1.48 % (mismatch) | 3 % |
-| Output noise, 10 kHz to 40 MHz, 20 MHz range | trim | | 346 uV rms (fast_hot) | 400 uV rms |
-| THD, 400 mVpp differential at 4 MHz, 20 MHz range | thd | | -62.0 dBc (fast_hot) | -45 dBc |
-| Supply ripple rejection at 2 MHz, worst of 20 mismatch samples | psrr | | 51.9 dB | 36 dB, stretch 46 dB |
-| Output offset over 20 mismatch samples, sigma | offset | 18.5 mV | | 30 mV |
-| Output offset over 20 mismatch samples, largest | offset | | 32.1 mV | 80 mV |
-| Common-mode loop phase margin, filter | cmloop | | 74.6 deg (fast_hot) | 50 deg |
+| -3 dB frequency, 20 MHz range, after trim | trim | 20.00 MHz | 19.48 to 20.00 MHz over the corners | 19.0 to 21.0 MHz |
+| -3 dB frequency, 10 MHz range, after trim | trim | 9.99 MHz | 9.76 to 9.99 MHz over the corners | 9.5 to 10.5 MHz |
+| Trimmed cutoffs over 8 mismatch samples | trim | | 19.61 to 20.17 and 9.81 to 10.08 MHz | as above |
+| Group delay deviation from 1 Hz to half the cutoff, 20 MHz range | trim | 0.13 % | 0.58 % (fast_hot), 0.86 % (mismatch) | 3 % |
+| Group delay deviation from 1 Hz to half the cutoff, 10 MHz range | trim | 0.42 % | 0.85 % (fast_hot), 1.13 % (mismatch) | 3 % |
+| Output noise, 10 kHz to 40 MHz, 20 MHz range | trim | | 360 uV rms (fast_hot) | 400 uV rms |
+| THD, 400 mVpp differential at 4 MHz, 20 MHz range | thd | | -62.4 dBc (fast_hot) | -45 dBc |
+| Supply ripple rejection at 2 MHz, worst of 20 mismatch samples | psrr | | 46.65 dB | 36 dB, stretch 46 dB |
+| Output offset over 20 mismatch samples, sigma | offset | 22.8 mV | | 30 mV |
+| Output offset over 20 mismatch samples, largest | offset | | 56.4 mV | 80 mV |
+| Common-mode loop phase margin, filter | cmloop | | 69.8 deg (fast_hot) | 50 deg |
 | Common-mode loop phase margin, two extracted cells with node 3's capacitors | cell_cmloop | | 69.7 deg (fast_hot) | 50 deg |
-| Lowest HBT collector-emitter voltage, full-scale tone | thd | 0.39 V | 0.26 V (fast_hot, Q8 of a node 2 cell) | reported |
+| Lowest HBT collector-emitter voltage, full-scale tone | thd | 0.39 V | 0.27 V (fast_hot, Q7 of a node 2 cell) | reported |
 | Lowest HBT collector-emitter voltage, RANGE switched under a tone | range_toggle | 0.36 V | 0.24 V (fast_hot, Q8 of a node 1 cell) | reported |
 | Largest HBT collector-emitter voltage | range_toggle | | 1.26 V (slow_cold) | 1.5 V |
 | Supply current | startup | 6.53 mA | | 8 mA |
 
-Q5 and Q7 keep 0.36 V or more at DC at every corner. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The row on the behavioural model stays open until the model exists, as `signoff/pending` lists. The whole `.ci/run` took 521 s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. Those runs were made while the banks and the toggle bench were still changing, before the banks were sized on the drawn cell's extraction, and have not been rerun since.
+Q5 and Q7 keep 0.36 V or more at DC at every corner, in an operating-point deck of the schematic. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The row on the behavioural model stays open until the model exists, as `signoff/pending` lists. The whole `.ci/run` took 521 s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
 
 ## Set-up
 

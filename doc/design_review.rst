@@ -215,5 +215,5 @@ own. On the extracted cell the worst ripple rejection of 20 samples is 46.65 dB.
 per-block ripple figures of DR13 come from the supply bench over 20 samples at typical, on the
 schematic before the off-bank change. The figures of DR14 come from an operating-point deck of
 the whole IP at code 4 and from the range_toggle bench on the extracted cell at ss, 125 C and
-3.0 V. The crossings of DR16 and R1 are those of the crossings document, on the extracted cell, and the
-mismatch spread of DR17 is in the same document.
+3.0 V. The crossings of DR16 and R1 are those of the crossings document, on the extracted cell,
+and the mismatch spread of DR17 is in the same document.

@@ -20,13 +20,14 @@ def margins(header_text, code, range_high):
 
     Each code and range gets a fresh ngspice, because a reset between them left the extracted
     filter's operating point at fast_hot without convergence."""
-    name = f"cmloop_code{code}_{'10' if range_high else '20'}"
+    label = "10" if range_high else "20"
+    name = f"cmloop_code{code}_{label}"
     dut = f".include {ROOT}/benches/cmloop.spice"
     bench.run(bench.top(f"Pudrix common-mode loops {name}", header_text, code, range_high, control(name), dut), name)
     sweeps = measure.read_wrdata_blocks(bench.folder() / f"{name}.txt", [f"node{node}" for node in NODES], len(NODES))
     for node, sweep in zip(NODES, sweeps):
         loop = -sweep[f"node{node}"] / 2
-        yield f"node {node}, range {'10' if range_high else '20'} MHz, code {code}", measure.phase_margin(sweep["scale"], loop)
+        yield f"node {node}, range {label} MHz, code {code}", measure.phase_margin(sweep["scale"], loop)
 
 
 def figures():

@@ -43,7 +43,7 @@ The filter's figures below come from `signoff run signoff/pudrix.toml` as `.ci/r
 | Largest HBT collector-emitter voltage | range_toggle | | 1.26 V (slow_cold) | 1.5 V |
 | Supply current | startup | 6.53 mA | | 8 mA |
 
-Q5 and Q7 keep 0.36 V or more at DC at every corner, in an operating-point deck of the schematic. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The row on the behavioural model stays open until the model exists, as `signoff/pending` lists. The whole `.ci/run` took 1111 s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
+Q5 and Q7 keep 0.36 V or more at DC at every corner, in an operating-point deck of the schematic. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The row on the behavioural model stays open until the model exists, as `signoff/pending` lists. The whole `.ci/run` took 1364 s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
 
 ## Set-up
 

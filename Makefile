@@ -3,12 +3,12 @@ CORNER ?= tt
 JOBS ?= 2
 SAMPLES ?= 20
 
-.PHONY: test signoff tables capacitors sim layout layout-png crossings mismatch
+.PHONY: test signoff tables capacitors sim layout layout-png model crossings mismatch
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	status=0; for configuration in signoff/pudrix_gm.toml signoff/pudrix.toml; do signoff run $$configuration || status=1; done; exit $$status
 
 tables:
@@ -18,11 +18,17 @@ tables:
 capacitors:
 	$(PYTHON) -m pudrix.capacitors $(if $(TRANSCONDUCTOR),--transconductor $(TRANSCONDUCTOR))
 
-sim:
+sim: model
 	signoff sim signoff/pudrix.toml $(BENCH) --corner $(CORNER)
 
 layout:
 	$(PYTHON) layout/pudrix_gm.py
+
+model: build/model/pudrix_gm.osdi
+
+build/model/pudrix_gm.osdi: model/pudrix_gm.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout-png: layout
 	klayout -b -rd gds=build/layout/pudrix_gm.gds -rd png=layout/pudrix_gm.png -r layout/picture.py

@@ -286,3 +286,51 @@ def choose_code(errors):
         if best is None or w < best[1]:
             best = (int(code), w)
     return best[0]
+
+
+def transconductance(freq, transadmittance, signed=False):
+    """Real part of a transadmittance at the sweep's lowest point, positive unless signed."""
+    f, y = _xy(freq, transadmittance, "freq", "transadmittance", True, positive_x=True)
+    value = float(np.real(y[0]))
+    if not signed and value <= 0:
+        raise MeasureError(f"transconductance {value:g} S at {f[0]:g} Hz is not positive")
+    return value
+
+
+def admittance(freq, admittance, frequency):
+    """(conductance at the lowest point, capacitance from the susceptance at frequency)."""
+    f, y = _xy(freq, admittance, "freq", "admittance", True, positive_x=True)
+    at = _num(frequency, "frequency")
+    if not f[0] < at <= f[-1]:
+        raise MeasureError(f"{at:g} Hz is not inside the sweep {f[0]:g}..{f[-1]:g}")
+    susceptance = np.interp(np.log10(at), np.log10(f), np.imag(y))
+    return float(np.real(y[0])), float(susceptance / (2 * np.pi * at))
+
+
+def excess_phase_pole(freq, transadmittance, frequency):
+    """The single pole that lags as much as the transadmittance does at frequency."""
+    f, y = _xy(freq, transadmittance, "freq", "transadmittance", True, min_len=3, positive_x=True)
+    if not np.iscomplexobj(y):
+        raise MeasureError("excess phase needs a complex transadmittance")
+    at = _num(frequency, "frequency")
+    if not f[0] < at <= f[-1]:
+        raise MeasureError(f"{at:g} Hz is not inside the sweep {f[0]:g}..{f[-1]:g}")
+    if np.real(y[0]) <= 0:
+        raise MeasureError("the transadmittance is not positive at the lowest point")
+    phase = np.interp(np.log10(at), np.log10(f), np.unwrap(np.angle(y)))
+    if not -np.pi / 2 < phase < 0:
+        raise MeasureError(f"a phase of {np.degrees(phase):.3g} degrees at {at:g} Hz is no single lagging pole")
+    return float(at / np.tan(-phase))
+
+
+def cubic_term(x, y):
+    """(g1, a3) of y = g1 (x + a3 x^3 + a5 x^5) fitted to the odd part of a transfer curve symmetric about zero."""
+    x, y = _xy(x, y, "x", "y", False, min_len=7)
+    if not np.allclose(x, -x[::-1], atol=1e-9 * np.max(np.abs(x))):
+        raise MeasureError("the sweep is not symmetric about zero")
+    odd = (y - y[::-1]) / 2
+    basis = np.column_stack([x, x ** 3, x ** 5])
+    g1, g3, _ = np.linalg.lstsq(basis, odd, rcond=None)[0]
+    if g1 == 0:
+        raise MeasureError("the transfer curve has no linear term")
+    return float(g1), float(g3 / g1)

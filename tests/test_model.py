@@ -1,0 +1,99 @@
+import math
+
+import numpy as np
+import pytest
+
+from pudrix import bench, model
+from pudrix.measure import MeasureError
+
+FREQUENCY = np.logspace(5, 9, 401)
+S = 2j * np.pi * FREQUENCY
+CELL = {"gm": 300e-6, "go": 4e-6, "gin": 0.5e-6, "cin": 25e-15, "cout": 170e-15, "fp": 1.5e9, "a3": -0.06}
+
+
+def complex_columns(*vectors):
+    return np.column_stack([column for vector in vectors for column in (FREQUENCY, vector.real, vector.imag)])
+
+
+def write_cell(folder, skip=()):
+    """The four sweeps of a cell that follows the model's own equations, as the characterisation deck writes them."""
+    forward = CELL["gm"] / (1 + S / (2 * math.pi * CELL["fp"]))
+    current = -(CELL["gin"] + S * CELL["cin"]) / 2
+    files = {
+        "forward": complex_columns(forward, -forward, current),
+        "reverse": complex_columns(-(CELL["go"] + S * CELL["cout"]) / 2, (CELL["go"] + S * CELL["cout"]) / 2),
+        "supply": complex_columns(2e-9 + 0 * S, -2e-9 + 0 * S),
+    }
+    source = np.linspace(-model.TRANSFER_SPAN / 2, model.TRANSFER_SPAN / 2, 101)
+    x = 2 * source
+    output = CELL["gm"] * (x + CELL["a3"] * x ** 3)
+    files["transfer"] = np.column_stack([source, output, source, -output])
+    for name, table in files.items():
+        if name not in skip:
+            np.savetxt(folder / f"{name}.txt", table)
+
+
+def bessel(cutoff):
+    poles = np.roots([1, 6, 15, 15]) * 2 * math.pi * cutoff / 1.7529
+    return np.prod(-poles) / np.prod([S - pole for pole in poles], axis=0)
+
+
+def fake_run(folder, cutoffs, skip=()):
+    def run(deck, name):
+        if name == "characterisation":
+            write_cell(folder, skip)
+        else:
+            np.savetxt(folder / f"{name}.txt", complex_columns(bessel(cutoffs[name])))
+        return ""
+    return run
+
+
+def figures(tmp_path, monkeypatch, cutoffs, skip=()):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(bench, "header", lambda: "")
+    monkeypatch.setattr(bench, "run", fake_run(tmp_path, cutoffs, skip))
+    return dict(model.figures())
+
+
+def cutoffs(transistor_10, model_10, transistor_20, model_20):
+    return {"ac_transistor_code4_10": transistor_10, "model_code4_10": model_10,
+            "ac_transistor_code4_20": transistor_20, "model_code4_20": model_20}
+
+
+def test_fitted_parameters_come_back(tmp_path, monkeypatch):
+    found = figures(tmp_path, monkeypatch, cutoffs(10e6, 10e6, 20e6, 20e6))
+    assert found["model_gm_us"] == pytest.approx(300, rel=1e-4)
+    assert found["model_go_us"] == pytest.approx(4, rel=1e-4)
+    assert found["model_gin_us"] == pytest.approx(0.5, rel=1e-4)
+    assert found["model_cin_ff"] == pytest.approx(25, rel=1e-2)
+    assert found["model_cout_ff"] == pytest.approx(170, rel=1e-2)
+    assert found["model_fp_mhz"] == pytest.approx(1500, rel=1e-2)
+    assert found["model_a3_per_v2"] == pytest.approx(-0.06, rel=1e-6)
+    assert found["model_gsupply_ns"] == pytest.approx(2, rel=1e-6)
+    assert found["f3db_error_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_the_worse_range_in_both_orders(tmp_path, monkeypatch):
+    for chosen in (cutoffs(10e6, 10.4e6, 20e6, 20.2e6), cutoffs(10e6, 10.1e6, 20e6, 19.2e6)):
+        found = figures(tmp_path, monkeypatch, chosen)
+        assert found["f3db_error_pct"] == pytest.approx(4, abs=0.05)
+        assert found["transistor_f3db_20_mhz"] == pytest.approx(20, rel=1e-3)
+
+
+def test_a_model_too_slow_counts_as_much_as_one_too_fast(tmp_path, monkeypatch):
+    low = figures(tmp_path, monkeypatch, cutoffs(10e6, 9.8e6, 20e6, 20e6))["f3db_error_pct"]
+    high = figures(tmp_path, monkeypatch, cutoffs(10e6, 10.2e6, 20e6, 20e6))["f3db_error_pct"]
+    assert low == pytest.approx(2, abs=0.05) and high == pytest.approx(2, abs=0.05)
+
+
+def test_a_missing_sweep_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        figures(tmp_path, monkeypatch, cutoffs(10e6, 10e6, 20e6, 20e6), skip=("reverse",))
+
+
+def test_the_model_filter_has_six_model_cells():
+    text = model.model_filter(CELL | {"gsupply": 0})
+    assert sum(line.startswith("X") and line.endswith(" pudrix_gm_behavioural") for line in text.splitlines()) == 6
+    assert ".subckt pudrix_model " in text and ".ends pudrix_model" in text
+    assert "gm=0.0003 " in text

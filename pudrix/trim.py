@@ -4,6 +4,7 @@ TARGETS = {False: 20e6, True: 10e6}
 AC = ["VSP SP CM dc 0 ac 0.5", "VSN SN CM dc 0 ac -0.5", ".control", "ac dec 50 1 200Meg",
       "wrdata {file} v(outp,outn)", ".endc"]
 NOISE = ["VSP SP CM dc 0 ac 1", "VSN SN CM dc 0", ".control", "noise v(outp,outn) VSP dec 50 10k 40Meg",
+         "setplot noise1", "wrdata noise_density.txt onoise_spectrum",
          "setplot noise2", "echo noise_total $&onoise_total", ".endc"]
 
 

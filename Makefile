@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SAMPLES ?= 20
 
-.PHONY: test signoff tables capacitors sim layout layout-png model crossings mismatch
+.PHONY: test signoff tables capacitors sim layout layout-png model crossings mismatch trim-hold model-thd model-ripple noise-breakdown plots
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -39,3 +39,22 @@ crossings:
 
 mismatch:
 	$(PYTHON) -m pudrix.crossings mismatch --jobs $(JOBS) --samples $(SAMPLES) $(if $(MISMATCH_BENCHES),--benches $(MISMATCH_BENCHES))
+
+# each process corner's trim code held over supply and temperature, for the Trim hold section of Behavioural model
+trim-hold: layout model
+	$(PYTHON) -m pudrix.trimhold record --jobs $(JOBS)
+
+# the model filter's THD against amplitude and its rejection of a buck ripple, for the Behavioural model page
+model-thd: layout model
+	$(PYTHON) -m pudrix.model_runs thd --jobs $(JOBS)
+
+model-ripple: layout model
+	$(PYTHON) -m pudrix.model_runs ripple --jobs $(JOBS)
+
+# the datasheet's noise breakdown runs on the schematic, whose devices keep their names in the extraction's place
+noise-breakdown: model
+	signoff sim pudrix/datasheet.toml noise_breakdown --corner tt --schematic --out build/signoff/noise_breakdown
+
+# the datasheet's plots from a signoff run of the filter and the model runs, SPEC=build/signoff/pudrix/spec by default
+plots: layout-png
+	$(PYTHON) -m pudrix.plots $(if $(SPEC),--spec $(SPEC))

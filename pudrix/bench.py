@@ -23,11 +23,15 @@ def environment(name):
 def header(at_trim_point=False):
     """The corner's header, or the same models at the trim point's supply and temperature."""
     text = Path(environment("HEADER")).read_text()
-    if at_trim_point:
-        text, temps = re.subn(r"(?m)^\.temp .*$", f".temp {TRIM_POINT['temp']}", text)
-        text, supplies = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={TRIM_POINT['vdd']}", text)
-        if (temps, supplies) != (1, 1):
-            raise BenchError("the header has no single .temp and .param vdd line to move to the trim point")
+    return moved(text, **TRIM_POINT) if at_trim_point else text
+
+
+def moved(text, vdd, temp):
+    """A header with the same models at another supply and temperature."""
+    text, temps = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+    if (temps, supplies) != (1, 1):
+        raise BenchError(f"the header has no single .temp and .param vdd line to move to {vdd} V and {temp} C")
     return text
 
 

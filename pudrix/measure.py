@@ -242,6 +242,22 @@ def rejection_db(supply_amplitude, output_amplitude):
     return 20 * math.log10(s / o)
 
 
+def harmonic_rejection(time, supply, output, fundamental, harmonics, periods):
+    """{frequency: rejection_db} of harmonics 1..harmonics of a supply ripple, each harmonic's supply and output
+    amplitude fitted over the same last whole periods of the fundamental, where the harmonics are orthogonal."""
+    f0 = _num(fundamental, "fundamental")
+    for value, what in ((harmonics, "harmonics"), (periods, "periods")):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)) or value < 1:
+            raise MeasureError(f"{what} must be a positive integer, got {value!r}")
+    if f0 <= 0:
+        raise MeasureError("fundamental must be positive")
+    found = {}
+    for k in range(1, harmonics + 1):
+        ripple = tone(time, supply, k * f0, k * periods)
+        found[k * f0] = rejection_db(ripple, tone(time, output, k * f0, k * periods))
+    return found
+
+
 def worst(values, lower_is_worse=True):
     """(name, value) with the lowest value (or highest if lower_is_worse=False); first wins ties."""
     if not isinstance(values, Mapping) or not values:

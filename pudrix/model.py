@@ -1,3 +1,4 @@
+import itertools
 import re
 
 import numpy as np
@@ -14,75 +15,89 @@ CELLS = 6
 DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 VREF IREF VDD 0 pudrix_model"
 
 BLOCKS = """\
-XDUT INP INN OUTP OUTN OUTP OUTN VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XBIAS VREF IREF TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 VD VB VCM BIAS1 BIAS2 RAILGATE RAILGATE IE1GATE IE1GATE VDD 0 pudrix_bias
 XPINS RANGE TRIM0 TRIM1 TRIM2 RANGEON SWITCHON TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 BIAS2 VDD 0 pudrix_pins
 VVREF VREF 0 1.2
 IIREF 0 IREF 50u
 VRANGE RANGE 0 0
 VDD VDD 0 {vdd} ac 0
-
-* inputs swing around VCM and the outputs are held at it
 ECM CM 0 VCM 0 1
-VINP INP CM dc 0 ac 0.5
-EINN INN CM INP CM -1
-VOUTP OUTP CM dc 0 ac 0
-VOUTN OUTN CM dc 0 ac 0
+VDRIVE DRIVE CM 0
 """
 
-CONTROL = f"""\
-.control
-{SWEEP}
-wrdata forward.txt i(voutp) i(voutn) i(vinp)
-alter @vinp[acmag] = 0
-alter @voutp[acmag] = 0.5
-alter @voutn[acmag] = -0.5
-{SWEEP}
-wrdata reverse.txt i(voutp) i(voutn)
-alter @voutp[acmag] = 0
-alter @voutn[acmag] = 0
-alter @vdd[acmag] = 1
-{SWEEP}
-wrdata supply.txt i(voutp) i(voutn)
-dc vinp {-TRANSFER_SPAN / 2} {TRANSFER_SPAN / 2} {TRANSFER_SPAN / 100}
-wrdata transfer.txt i(voutp) i(voutn)
-.endc
+# inputs swing around VCM and the outputs are held at it
+CELL = """\
+XDUT{cell} INP{cell} INN{cell} OUTP{cell} OUTN{cell} OUTP{cell} OUTN{cell} VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
+VINP{cell} INP{cell} DRIVE dc 0 ac 0.5
+EINN{cell} INN{cell} CM INP{cell} CM -1
+VOUTP{cell} OUTP{cell} CM dc 0 ac 0
+VOUTN{cell} OUTN{cell} CM dc 0 ac 0
 """
+
+
+def control(cells):
+    """Forward, reverse, supply and transfer sweeps of every cell at once."""
+    def each(template):
+        return [template.format(cell=cell) for cell in cells]
+
+    lines = [".control", SWEEP, " ".join(["wrdata forward.txt", *each("i(voutp{cell}) i(voutn{cell}) i(vinp{cell})")])]
+    lines += [*each("alter @vinp{cell}[acmag] = 0"), *each("alter @voutp{cell}[acmag] = 0.5"),
+              *each("alter @voutn{cell}[acmag] = -0.5"), SWEEP,
+              " ".join(["wrdata reverse.txt", *each("i(voutp{cell}) i(voutn{cell})")])]
+    lines += [*each("alter @voutp{cell}[acmag] = 0"), *each("alter @voutn{cell}[acmag] = 0"), "alter @vdd[acmag] = 1",
+              SWEEP, " ".join(["wrdata supply.txt", *each("i(voutp{cell}) i(voutn{cell})")])]
+    lines += [f"dc vdrive {-TRANSFER_SPAN / 2} {TRANSFER_SPAN / 2} {TRANSFER_SPAN / 100}",
+              " ".join(["wrdata transfer.txt", *each("i(voutp{cell}) i(voutn{cell})")])]
+    return [*lines, ".endc"]
+
 
 WRAPPER = """\
-.subckt pudrix_gm_behavioural INP INN OUTP OUTN SENSEP SENSEN VD VB VCM BIAS1 BIAS2 VDD VSS
-NCELL INP INN OUTP OUTN VCM VDD VSS transconductor
-.ends pudrix_gm_behavioural
+.subckt pudrix_gm_behavioural{cell} INP INN OUTP OUTN SENSEP SENSEN VD VB VCM BIAS1 BIAS2 VDD VSS
+NCELL INP INN OUTP OUTN VCM VDD VSS transconductor{cell}
+.ends pudrix_gm_behavioural{cell}
 """
 
 
-def characterisation_deck(header_text, code):
+def characterisation_deck(header_text, code, cells=("",)):
     bits = [(code >> bit) & 1 for bit in range(3)]
     return "\n".join([
         "Pudrix transconductor characterised for its behavioural model",
         header_text,
         f".include {bench.environment('NETLIST')}",
         BLOCKS,
+        *[CELL.format(cell=cell) for cell in cells],
         *[f"VTRIM{bit} TRIM{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)],
-        CONTROL,
+        *control(cells),
         ".end",
     ])
 
 
 def characterise(header_text, code):
     """The model's parameters, fitted to one transistor cell on the real bias block."""
-    bench.run(characterisation_deck(header_text, code), "characterisation")
+    return characterise_cells(header_text, code, [""])[0]
+
+
+def characterise_cells(header_text, code, cells):
+    """The model's parameters of each of several transistor cells, all in one deck on one bias block."""
+    bench.run(characterisation_deck(header_text, code, cells), "characterisation")
     folder = bench.folder()
-    forward = measure.read_wrdata(folder / "forward.txt", ["outp", "outn", "input"])
-    reverse = measure.read_wrdata(folder / "reverse.txt", ["outp", "outn"])
-    supply = measure.read_wrdata(folder / "supply.txt", ["outp", "outn"])
-    transfer = measure.read_wrdata(folder / "transfer.txt", ["outp", "outn"])
+    outputs = [name for cell in cells for name in (f"outp{cell}", f"outn{cell}")]
+    inputs = [name for cell in cells for name in (f"outp{cell}", f"outn{cell}", f"input{cell}")]
+    forward = measure.read_wrdata(folder / "forward.txt", inputs)
+    reverse, supply, transfer = [measure.read_wrdata(folder / f"{name}.txt", outputs)
+                                 for name in ("reverse", "supply", "transfer")]
+    return [fit(forward, reverse, supply, transfer, cell) for cell in cells]
+
+
+def fit(forward, reverse, supply, transfer, cell):
+    def differential(data):
+        return data[f"outp{cell}"] - data[f"outn{cell}"]
 
     # the sources' currents flow from their positive node, so the cell's own currents take a minus sign
-    transadmittance = (forward["outp"] - forward["outn"]) / 2
-    gin, cin = measure.admittance(forward["scale"], -2 * forward["input"], FIT_FREQUENCY)
-    go, cout = measure.admittance(reverse["scale"], -(reverse["outp"] - reverse["outn"]), FIT_FREQUENCY)
-    _, a3 = measure.cubic_term(2 * transfer["scale"], (transfer["outp"] - transfer["outn"]) / 2)
+    transadmittance = differential(forward) / 2
+    gin, cin = measure.admittance(forward["scale"], -2 * forward[f"input{cell}"], FIT_FREQUENCY)
+    go, cout = measure.admittance(reverse["scale"], -differential(reverse), FIT_FREQUENCY)
+    _, a3 = measure.cubic_term(2 * transfer["scale"], differential(transfer) / 2)
     return {
         "gm": measure.transconductance(forward["scale"], transadmittance),
         "go": go,
@@ -91,23 +106,32 @@ def characterise(header_text, code):
         "cout": cout,
         "fp": measure.excess_phase_pole(forward["scale"], transadmittance, FIT_FREQUENCY),
         "a3": a3,
-        "gsupply": measure.transconductance(supply["scale"], (supply["outp"] - supply["outn"]) / 2, signed=True),
+        "gsupply": measure.transconductance(supply["scale"], differential(supply) / 2, signed=True),
     }
 
 
-def model_card(parameters, supply=SUPPLY_NOMINAL):
+def model_card(parameters, supply=SUPPLY_NOMINAL, cell=""):
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    return f".model transconductor pudrix_gm_model {values} vddnominal={supply:.6g}"
+    return f".model transconductor{cell} pudrix_gm_model {values} vddnominal={supply:.6g}"
 
 
 def model_filter(parameters, supply=SUPPLY_NOMINAL):
-    """The filter's own top level with each transconductor replaced by the model."""
+    """The filter's own top level with each transconductor replaced by the model.
+
+    A list of parameters gives each transconductor its own card, in the order of the top level."""
     text = (ROOT / "circuits/pudrix.spice").read_text()
     text, cells = re.subn(r"(?m)^(X\S+ .*) pudrix_gm\s*$", r"\1 pudrix_gm_behavioural", text)
     text, ends = re.subn(r"(?m)^(\.subckt|\.ends) pudrix\b", r"\1 pudrix_model", text)
     if cells != CELLS or ends != 2:
         raise bench.BenchError(f"the filter's top level has {cells} transconductors and {ends} subcircuit lines")
-    return "\n".join([text, WRAPPER, model_card(parameters, supply)])
+    if isinstance(parameters, dict):
+        return "\n".join([text, WRAPPER.format(cell=""), model_card(parameters, supply)])
+    if len(parameters) != CELLS:
+        raise bench.BenchError(f"{len(parameters)} cards for the filter's {CELLS} transconductors")
+    number = itertools.count(1)
+    text = re.sub(r"(?m) pudrix_gm_behavioural$", lambda _: f" pudrix_gm_behavioural{next(number)}", text)
+    cards = [model_card(cell, supply, index) for index, cell in enumerate(parameters, 1)]
+    return "\n".join([text, *[WRAPPER.format(cell=index) for index in range(1, CELLS + 1)], *cards])
 
 
 def model_response(header_text, parameters, code, range_high, supply=SUPPLY_NOMINAL):

@@ -30,11 +30,11 @@ def vce_range(log):
     return largest, float(lowest[3])
 
 
-def tone_deck(header_text, code, amplitude, offset, tail):
+def tone_deck(header_text, code, amplitude, offset, tail, dut=bench.DUT):
     sources = [f"VSP SP CM sin({offset} {amplitude / 2} {FREQUENCY})", f"VSN SN CM sin({offset} {-amplitude / 2} {FREQUENCY})"]
     stop = (PERIODS + 2) / FREQUENCY
     control = [".control", f"tran 0.5n {stop} 0 0.5n", "wrdata thd.txt v(outp,outn)", *tail, ".endc"]
-    return bench.top("Pudrix THD at 4 MHz, 20 MHz range", header_text, code, False, sources + control)
+    return bench.top("Pudrix THD at 4 MHz, 20 MHz range", header_text, code, False, sources + control, dut)
 
 
 def figures(offset):

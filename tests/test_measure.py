@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from pudrix.measure import (MeasureError, read_wrdata, cutoff, group_delay,
-                            group_delay_deviation_pct, tone, thd_dbc, rejection_db, worst,
+                            group_delay_deviation_pct, tone, thd_dbc, rejection_db, harmonic_rejection, worst,
                             trim_factor, predict_code, choose_code, settling_time, phase_margin)
 
 CASES = Path(__file__).parent / "cases"
@@ -200,6 +200,30 @@ def test_rejection():
     for bad in [(0, 1), (1, 0), (-1, 1), (1, math.nan), (math.nan, 1)]:
         with pytest.raises(MeasureError):
             rejection_db(*bad)
+
+
+def test_harmonic_rejection_of_a_known_ripple():
+    f0 = 1.37e6
+    t = nonuniform_time(f0, 3.3, 20000)
+    w = 2 * np.pi * f0 * t
+    rejections = [40.0, 55.0, 31.0, 68.0]
+    supply = 3.3 + sum(0.05 / k * np.sin(k * w + k) for k in range(1, 5))
+    output = 0.02 + sum(0.05 / k * 10 ** (-r / 20) * np.cos(k * w + 0.4) for k, r in enumerate(rejections, 1))
+    found = harmonic_rejection(t, supply, output, f0, 4, 2)
+    assert list(found) == pytest.approx([k * f0 for k in range(1, 5)])
+    assert list(found.values()) == pytest.approx(rejections, abs=0.05)
+
+
+def test_harmonic_rejection_refuses_bad_input():
+    f0 = 1e6
+    t = nonuniform_time(f0, 3.3, 4000)
+    supply = 3.3 + 0.05 * np.sin(2 * np.pi * f0 * t)
+    output = 1e-3 * supply
+    for bad in [(t, supply, output, f0, 3, None), (t, supply, output, f0, 0, 2), (t, supply, output[:-1], f0, 3, 2),
+                (t, supply, output, f0, 3, 4), (t, supply, np.where(t > 1e-6, np.nan, output), f0, 3, 2),
+                (t, supply, output, -f0, 3, 2), (t, supply, np.zeros_like(t), f0, 1, 2)]:
+        with pytest.raises(MeasureError):
+            harmonic_rejection(*bad)
 
 
 def test_worst():

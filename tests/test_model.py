@@ -97,3 +97,56 @@ def test_the_model_filter_has_six_model_cells():
     assert sum(line.startswith("X") and line.endswith(" pudrix_gm_behavioural") for line in text.splitlines()) == 6
     assert ".subckt pudrix_model " in text and ".ends pudrix_model" in text
     assert "gm=0.0003 " in text
+
+
+def write_cells(folder, cells):
+    """The four sweeps of several cells in one deck, each cell following the model's own equations."""
+    columns = {"forward": [], "reverse": [], "supply": [], "transfer": []}
+    source = np.linspace(-model.TRANSFER_SPAN / 2, model.TRANSFER_SPAN / 2, 101)
+    for cell in cells:
+        forward = cell["gm"] / (1 + S / (2 * math.pi * cell["fp"]))
+        output = (cell["go"] + S * cell["cout"]) / 2
+        columns["forward"] += [forward, -forward, -(cell["gin"] + S * cell["cin"]) / 2]
+        columns["reverse"] += [-output, output]
+        columns["supply"] += [cell["gsupply"] + 0 * S, -cell["gsupply"] + 0 * S]
+        transfer = cell["gm"] * (2 * source + cell["a3"] * (2 * source) ** 3)
+        columns["transfer"] += [transfer, -transfer]
+    for name, vectors in columns.items():
+        if name == "transfer":
+            np.savetxt(folder / "transfer.txt", np.column_stack([column for vector in vectors for column in (source, vector)]))
+        else:
+            np.savetxt(folder / f"{name}.txt", complex_columns(*vectors))
+
+
+def test_each_cell_of_a_deck_gets_its_own_parameters(tmp_path, monkeypatch):
+    cells = [CELL | {"gm": 280e-6, "gsupply": 3e-9}, CELL | {"gm": 320e-6, "a3": -0.02, "gsupply": -1e-9}]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    decks = []
+    monkeypatch.setattr(bench, "run", lambda deck, name: decks.append(deck) or write_cells(tmp_path, cells))
+    found = model.characterise_cells("", 4, ["1", "2"])
+    assert [cell["gm"] for cell in found] == pytest.approx([280e-6, 320e-6], rel=1e-4)
+    assert [cell["gsupply"] for cell in found] == pytest.approx([3e-9, -1e-9], rel=1e-6)
+    assert [cell["a3"] for cell in found] == pytest.approx([-0.06, -0.02], rel=1e-6)
+    assert "XDUT2 INP2 INN2 OUTP2 OUTN2 OUTP2 OUTN2 " in decks[0] and "XDUT " not in decks[0]
+
+
+def test_a_deck_short_of_a_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(bench, "run", lambda deck, name: write_cells(tmp_path, [CELL | {"gsupply": 0}]))
+    with pytest.raises(MeasureError):
+        model.characterise_cells("", 4, ["1", "2"])
+
+
+def test_the_model_filter_can_give_each_cell_its_own_card():
+    cells = [CELL | {"gsupply": index * 1e-9} for index in range(1, 7)]
+    lines = model.model_filter(cells).splitlines()
+    instances = [line for line in lines if line.startswith("X") and " pudrix_gm_behavioural" in line]
+    assert [line.split()[-1] for line in instances] == [f"pudrix_gm_behavioural{index}" for index in range(1, 7)]
+    for index in range(1, 7):
+        assert f"NCELL INP INN OUTP OUTN VCM VDD VSS transconductor{index}" in lines
+        card = next(line for line in lines if line.startswith(f".model transconductor{index} "))
+        assert f"gsupply={index}e-09 " in card
+    with pytest.raises(bench.BenchError):
+        model.model_filter(cells[:5])

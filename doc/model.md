@@ -68,17 +68,25 @@ The AC sweep of the model filter's rejection from 100 kHz to 100 MHz in both ran
 
 ## Trim hold
 
-The trim search chose the code of each process corner at 3.3 V and 27 C. The code was then held there and at each of 3.0 and 3.6 V with each of -40 and 125 C. A process corner sets the MOS models, and at ss and ff the diode models, while the HBT, rppd and MIM models stay typical. Cutoff and group delay deviation are measured as in the trim bench, the deviation from 1 Hz to half the cutoff. The figures come from transistors, not from the behavioural model.
+The trim search chose the code of each process corner at 3.3 V and 27 C. The code was then held there and at each of 3.0 and 3.6 V with each of -40 and 125 C. Each process corner takes the HBT, rppd and MIM models of the table below with its MOS models, because the cutoff follows the MIM corner and the MOS corner alone hardly moves it. Cutoff and group delay deviation are measured as in the trim bench, the deviation from 1 Hz to half the cutoff. The figures come from transistors, not from the behavioural model.
 
-`make trim-hold JOBS=3` wrote this section with `python3 -m pudrix.trimhold record --jobs 3`. It ran `signoff sim pudrix/trimhold.toml trim_hold --corner trim_X --samples 0 -j 1 --out build/signoff/trimhold.X` for each process X, 3 at once, in 11.9 min of wall time. The runs trim_tt, trim_ss, trim_ff, trim_sf, trim_fs simulated the schematic of pudrix_bias, pudrix_buffer, pudrix_caps, pudrix_pins, with the extracted pudrix_gm. The source of a run is the commit that it started from, with the folders that differed from it and a digest of those changes.
+| Process corner | MOS | HBT | rppd | MIM |
+|---|---|---|---|---|
+| tt | tt | typical | typical | typical |
+| ss | ss | wcs | wcs | wcs |
+| ff | ff | bcs | bcs | bcs |
+| sf | sf | typical | wcs | bcs |
+| fs | fs | typical | bcs | wcs |
+
+`make trim-hold JOBS=3` wrote this section with `python3 -m pudrix.trimhold record --jobs 3`. It ran `signoff sim pudrix/trimhold.toml trim_hold --corner trim_X --samples 0 -j 1 --out build/signoff/trimhold.X` for each process X, 3 at once, in 16.6 min of wall time. The runs trim_tt, trim_ss, trim_ff, trim_sf, trim_fs simulated the schematic of pudrix_bias, pudrix_buffer, pudrix_caps, pudrix_pins, with the extracted pudrix_gm. The source of a run is the commit that it started from, with the folders that differed from it and a digest of those changes.
 
 | Process | Wall time | Source |
 |---|---|---|
-| tt | 5.5 min | eb85c88 with uncommitted changes in pudrix (f426c07) |
-| ss | 7.1 min | eb85c88 with uncommitted changes in pudrix (f426c07) |
-| ff | 5.6 min | eb85c88 with uncommitted changes in pudrix (f426c07) |
-| sf | 6.4 min | eb85c88 with uncommitted changes in pudrix (f426c07) |
-| fs | 5.8 min | eb85c88 with uncommitted changes in pudrix (f426c07) |
+| tt | 6.9 min | eb85c88 with uncommitted changes in pudrix (f426c07), and eb85c88 with uncommitted changes in pudrix (117bc78) at its end |
+| ss | 7.7 min | eb85c88 with uncommitted changes in pudrix (f426c07), and eb85c88 with uncommitted changes in pudrix (117bc78) at its end |
+| ff | 6.9 min | eb85c88 with uncommitted changes in pudrix (f426c07), and eb85c88 with uncommitted changes in pudrix (117bc78) at its end |
+| sf | 8.5 min | eb85c88 with uncommitted changes in pudrix (117bc78), and 175fa52 at its end |
+| fs | 9.8 min | eb85c88 with uncommitted changes in pudrix (117bc78), and 175fa52 at its end |
 
 The Pudrix specification bounds the trimmed cutoff at 19.0 to 21.0 MHz in the 20 MHz range and 9.5 to 10.5 MHz in the 10 MHz range, and the group delay deviation at 3 % in both ranges (rows f3db_20, group_delay_20, f3db_10, group_delay_10). The last two columns say whether a corner held them at every supply and temperature. The worst cutoff error is taken against 20 or 10 MHz.
 
@@ -86,11 +94,11 @@ The Pudrix specification bounds the trimmed cutoff at 19.0 to 21.0 MHz in the 20
 |---|---|---|---|---|---|---|---|---|
 | tt | 4 | 20 MHz | 19.74 MHz at 3.0 V, -40 C | 20.31 MHz at 3.0 V, 125 C | +1.5 % | 0.76 % at 3.6 V, 125 C | held | held |
 | tt | 4 | 10 MHz | 9.94 MHz at 3.0 V, -40 C | 10.03 MHz at 3.6 V, 125 C | -0.6 % | 0.90 % at 3.6 V, 125 C | held | held |
-| ss | 4 | 20 MHz | 19.74 MHz at 3.0 V, -40 C | 20.31 MHz at 3.6 V, 125 C | +1.5 % | 0.78 % at 3.6 V, 125 C | held | held |
-| ss | 4 | 10 MHz | 9.94 MHz at 3.0 V, -40 C | 10.03 MHz at 3.6 V, 125 C | -0.6 % | 0.92 % at 3.6 V, 125 C | held | held |
-| ff | 4 | 20 MHz | 19.74 MHz at 3.0 V, -40 C | 20.31 MHz at 3.0 V, 125 C | +1.5 % | 0.74 % at 3.6 V, 125 C | held | held |
-| ff | 4 | 10 MHz | 9.95 MHz at 3.0 V, -40 C | 10.03 MHz at 3.6 V, 125 C | -0.5 % | 0.89 % at 3.6 V, 125 C | held | held |
-| sf | 4 | 20 MHz | 19.74 MHz at 3.0 V, -40 C | 20.31 MHz at 3.0 V, 125 C | +1.5 % | 0.74 % at 3.6 V, 125 C | held | held |
-| sf | 4 | 10 MHz | 9.94 MHz at 3.0 V, -40 C | 10.03 MHz at 3.6 V, 125 C | -0.6 % | 0.88 % at 3.6 V, 125 C | held | held |
-| fs | 4 | 20 MHz | 19.74 MHz at 3.0 V, -40 C | 20.31 MHz at 3.0 V, 125 C | +1.6 % | 0.78 % at 3.6 V, 125 C | held | held |
-| fs | 4 | 10 MHz | 9.95 MHz at 3.0 V, -40 C | 10.04 MHz at 3.6 V, 125 C | -0.5 % | 0.93 % at 3.6 V, 125 C | held | held |
+| ss | 6 | 20 MHz | 19.48 MHz at 3.0 V, -40 C | 20.00 MHz at 3.0 V, 125 C | -2.6 % | 1.08 % at 3.6 V, 125 C | held | held |
+| ss | 6 | 10 MHz | 9.76 MHz at 3.0 V, -40 C | 9.80 MHz at 3.6 V, 125 C | -2.4 % | 1.09 % at 3.6 V, 125 C | held | held |
+| ff | 1 | 20 MHz | 19.38 MHz at 3.0 V, -40 C | 19.95 MHz at 3.6 V, 125 C | -3.1 % | 0.58 % at 3.6 V, 125 C | held | held |
+| ff | 1 | 10 MHz | 9.81 MHz at 3.0 V, -40 C | 9.93 MHz at 3.6 V, 125 C | -1.9 % | 0.85 % at 3.6 V, 125 C | held | held |
+| sf | 1 | 20 MHz | 19.45 MHz at 3.0 V, -40 C | 20.12 MHz at 3.6 V, 125 C | -2.8 % | 0.63 % at 3.6 V, 125 C | held | held |
+| sf | 1 | 10 MHz | 9.84 MHz at 3.0 V, -40 C | 9.99 MHz at 3.6 V, 125 C | -1.6 % | 0.95 % at 3.6 V, 125 C | held | held |
+| fs | 7 | 20 MHz | 20.21 MHz at 3.0 V, -40 C | 20.67 MHz at 3.0 V, 125 C | +3.4 % | 0.91 % at 3.6 V, 125 C | held | held |
+| fs | 7 | 10 MHz | 10.14 MHz at 3.0 V, -40 C | 10.16 MHz at 3.3 V, 27 C | +1.6 % | 0.90 % at 3.6 V, 125 C | held | held |

@@ -24,8 +24,9 @@ or run that now covers it. Figures quoted under status come from schematic runs 
      - high
      - R1 of 1.5 kohm (X = 0.30 V). Q3 to Q6 each built from two npn13G2 of eight emitter units,
        so their base resistance noise is halved against one device.
-     - Row noise after trim at every corner (``trim.noise_uvrms``).
-     - met at three corners
+     - Row noise after trim at every corner (``trim.noise_uvrms``), and the breakdown by device
+       in the datasheet (``make noise-breakdown``, schematic at typical).
+     - met at three corners, breakdown recorded
    * - DR2
      - The RANGE switch zero lowers the 10 MHz cutoff by 100 fc/fz percent, and the on-resistance
        of the sg13_hv NMOS rises about 1.55 times from 27 C to 125 C.
@@ -66,7 +67,7 @@ or run that now covers it. Figures quoted under status come from schematic runs 
      - Input common mode of VCM +/- 50 mV, with VCM brought out as a pin, and VD - VCM of 0.5 V or
        more at every code (0.515 V at least in the bias block's own runs).
      - Project row thd_common_mode, the thd bench with the input common mode 50 mV above VCM at
-       slow_cold and fast_hot. The datasheet will carry the figures.
+       slow_cold and fast_hot, whose figures the datasheet carries.
      - met at both corners
    * - DR7
      - The CI time was undercounted at 44 CPU-minutes.

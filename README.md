@@ -22,7 +22,7 @@ The transconductor is drawn by `layout/pudrix_gm.py`, a gdstk script that places
 
 ## Results
 
-The filter's figures below come from `signoff run signoff/pudrix.toml` as `.ci/run` makes it, with the extracted pudrix_gm in all six positions and the other blocks from their schematics. The typical column is tt, 3.3 V, 27 C, where the trim bench chose code 4, and the worst column names its corner. Mismatch rows are the worst of their fixed-seed samples at typical. The drawn cell's figures come from `signoff run signoff/pudrix_gm.toml` on its extracted netlist.
+The datasheet (`doc/datasheet.md`) gives every row with its limit, typical and worst figures, the typical curves, the trim procedure and the behavioural model. The filter's figures below come from `signoff run signoff/pudrix.toml` as `.ci/run` makes it, with the extracted pudrix_gm in all six positions and the other blocks from their schematics. The typical column is tt, 3.3 V, 27 C, where the trim bench chose code 4, and the worst column names its corner. Mismatch rows are the worst of their fixed-seed samples at typical. The drawn cell's figures come from `signoff run signoff/pudrix_gm.toml` on its extracted netlist.
 
 | Figure | Bench | Typical | Worst | Limit |
 |---|---|---|---|---|
@@ -42,19 +42,28 @@ The filter's figures below come from `signoff run signoff/pudrix.toml` as `.ci/r
 | Lowest HBT collector-emitter voltage, RANGE switched under a tone | range_toggle | 0.36 V | 0.24 V (fast_hot, Q8 of a node 1 cell) | reported |
 | Largest HBT collector-emitter voltage | range_toggle | | 1.26 V (slow_cold) | 1.5 V |
 | Supply current | startup | 6.53 mA | | 8 mA |
+| Cutoff of the behavioural model against the transistors, worse range | model | 0.55 % | 0.57 % (slow_cold) | 3 % |
 
-Q5 and Q7 keep 0.36 V or more at DC at every corner, in an operating-point deck of the schematic. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The row on the behavioural model stays open until the model exists, as `signoff/pending` lists. The whole `.ci/run` took 1364 s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
+Q5 and Q7 keep 0.36 V or more at DC at every corner, in an operating-point deck of the schematic. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The model row compares the filter built from six behavioural cells, each fitted to the extracted cell at the same corner, with the transistor filter at code 4. The whole `.ci/run` took WALL s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, gdstk, KLayout's Python module and pytest.
+The project needs `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF for the behavioural model, Python 3 with NumPy, gdstk, KLayout's Python module and pytest, and matplotlib for `make plots`.
 
 ```
 make signoff    # every bench at every corner, judged against the specification
 make test       # tests of the measurement, trim and bench code
 ```
 
-`make signoff` checks both configurations, `signoff/pudrix.toml` for the filter and `signoff/pudrix_gm.toml` for the drawn transconductor, after `make layout` has drawn it. `.ci/run` installs what it uses, runs the tests, the layout and both configurations, and prints `signoff/pending` and its own wall time. Longer runs that CI leaves out are `make crossings` and `make mismatch`, whose results are in `doc/crossings.md`.
+`make signoff` checks both configurations, `signoff/pudrix.toml` for the filter and `signoff/pudrix_gm.toml` for the drawn transconductor, after `make layout` has drawn it and `make model` has compiled the behavioural model. `.ci/run` installs what it uses, runs the tests, the layout and both configurations, and prints `signoff/pending` and its own wall time. Longer runs that CI leaves out are listed below.
+
+| Target | Run | Results |
+|---|---|---|
+| `make crossings`, `make mismatch` | the benches at the seven crossings, and 20 mismatch samples of the trim and offset benches | `doc/crossings.md` |
+| `make trim-hold` | the trim code of five process corners held over supply and temperature | `doc/model.md` |
+| `make model-thd`, `make model-ripple` | THD against amplitude and buck ripple rejection on the behavioural model | `doc/model.md` |
+| `make noise-breakdown` | the output noise by device, schematic at typical | `doc/datasheet.md` |
+| `make plots` | the datasheet's plots from a signoff run and the model runs | `doc/plots/` |
 
 ## Pins
 
@@ -74,9 +83,10 @@ make test       # tests of the measurement, trim and bench code
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `pudrix.spice` |
+| `model/` | the Verilog-A model of the transconductor |
 | `benches/` | ngspice decks, with `harness.spice` for the sources and the ADC load |
-| `pudrix/` | measurements, the trim search and the command benches, and `tables.py` for the gm/ID and fT tables |
+| `pudrix/` | measurements, the trim search, the command benches, the recorders of the longer runs and the plot script, and `tables.py` for the gm/ID and fT tables |
 | `layout/` | the layout script of pudrix_gm and a picture of its layout |
-| `doc/` | design review, design failures, crossings and mismatch, and the generated device tables |
+| `doc/` | datasheet and its plots, design review, design failures, crossings and mismatch, the behavioural model's runs, and the generated device tables |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the Python code, with inputs in `tests/cases/` |

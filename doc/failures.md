@@ -83,3 +83,11 @@ The first thd and range_toggle runs on the extracted transconductor ended in an 
 With the extracted pudrix_gm in all six positions, one CI run met every row but cm_loop_pm at fast_hot, where the cmloop bench's twelve operating points (codes 0 and 7, both ranges, three nodes) did not all converge and the run hit its 30 minute time-out. A failing point gives up in dynamic and true gmin stepping and in source stepping, and the transient operating point then ends in NaN in an npn13G2 of an input cell. Which of the twelve points fails changes with small changes of the options. Decks of the bench run outside signoff gave these results: a 1 Tohm shunt converged on the first six points and failed code 7, a 100 pS shunt failed from the fourth point on, the KLU solver failed every code 7 point with a 100 pS or 1 Tohm shunt, more gmin steps made it worse, and driving the code and range through altered sources instead of a reset failed the first point. The filter's benches at first stayed on the transconductor's schematic, where every point converges.
 
 The cmloop bench is now a command bench (`pudrix/cmloop.py`) that runs each code and range in an ngspice of its own. Only the AC magnitude of the loop-break sources changes between the three nodes of a deck, so there is no reset and one operating point serves all three sweeps. On the extracted cell the four decks at fast_hot converged in 3.5 minutes and gave 69.8 degrees, against 74.6 degrees on the schematic (cmloop bench).
+
+## Trim hold that held nothing
+
+The first `make trim-hold` run chose code 4 at all five process corners, and their cutoffs agreed within 0.1 %. A process corner in signoff's configuration sets only the MOS models (and the diode models at ss and ff), while the cutoff follows the MIM corner, so the run had tested drift over supply and temperature alone. The five corners now take the HBT, rppd and MIM corners with their MOS corner (wcs at ss, bcs at ff, and rppd and MIM skewed against each other at sf and fs), and the codes range from 1 to 7 (trim_hold bench, extracted transconductor).
+
+## Behavioural model optimistic on supply ripple
+
+Over six mismatch samples at typical, the model filter rejects 2 MHz ripple by 64.2 dB at worst, against 53.6 dB for the transistor filter in the psrr deck (model_ripple bench). The model's only supply path is each cell's supply term, fitted at low frequency to the mismatched cell, and the ripple in most samples comes through the transistor blocks around the cells. The transistors also turn the ripple on the bias lines into a differential signal through the gain of cells that carry the mismatch's DC imbalance, which the model leaves out. No fix was kept. The model's ripple runs are recorded as optimistic, and the psrr bench remains the figure that counts.

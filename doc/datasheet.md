@@ -136,11 +136,11 @@ The trim is set once per part at 27 C and 3.3 V. The 20 MHz cutoff is measured a
 | sf, rppd wcs and MIM bcs | 1 | 19.45 to 20.12 MHz | 9.84 to 9.99 MHz | 0.95 % |
 | fs, rppd bcs and MIM wcs | 7 | 20.21 to 20.67 MHz | 10.14 to 10.16 MHz | 0.93 % |
 
-These are transistor figures with the extracted pudrix_gm, from `make trim-hold JOBS=3` at 175fa52, over 3.0 and 3.6 V with -40 and 125 C and at 3.3 V and 27 C. The code held every cutoff and group delay limit of the specification at every point. The cutoff moves most with temperature, about 3 % from -40 to 125 C in the 20 MHz range. The fs corner needs the last code, 7, and still sits 1.6 % high in the 10 MHz range at 27 C, so it uses up the trim span.
+These are transistor figures with the extracted pudrix_gm, from `make trim-hold JOBS=3` as recorded in [Behavioural model](model.md), over 3.0 and 3.6 V with -40 and 125 C and at 3.3 V and 27 C. The code held every cutoff and group delay limit of the specification at every point. The cutoff moves most with temperature, about 3 % from -40 to 125 C in the 20 MHz range. The fs corner needs the last code, 7, and still sits 1.6 % high in the 10 MHz range at 27 C, so it uses up the trim span.
 
 ## Behavioural model
 
-`model/pudrix_gm.va` describes one transconductor in Verilog-A, compiled by `make model` with OpenVAF. Its output current is gm (x + a3 x^3) + gsupply (VDD - 3.3 V), where x is the differential input behind one pole at fp. Each output has the conductance go to the outputs' midpoint and cout to VSS, each input has cin to VSS, and the inputs carry gin between them. A large conductance holds the outputs' common mode at VCM in place of the common-mode loop.
+`model/pudrix_gm.va` describes one transconductor in Verilog-A, compiled by `make model` with OpenVAF. Its output current is gm (x + a3 x^3) + gsupply (VDD - 3.3 V), where x is the differential input behind one pole at fp. Each output has the conductance go to the outputs' midpoint and cout to VSS, each input has gin to the inputs' midpoint and cin to VSS. A large conductance holds the outputs' common mode at VCM in place of the common-mode loop.
 
 The model bench of the sign-off run fits these parameters at each corner to one extracted pudrix_gm on the real bias block at code 4, with its outputs held at VCM. It then builds the filter's own top level with the six cells replaced by the model, keeping the capacitor, buffer, bias and pin blocks, and compares both ranges' cutoff with the transistor filter at code 4. The figures below are from the model fit, except the last row.
 

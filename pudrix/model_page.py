@@ -8,7 +8,7 @@ OPENING = """\
 The behavioural model of one transconductor is `model/pudrix_gm.va`, compiled by `make model` with OpenVAF. \
 This page holds the runs made with it outside CI, each written by the script that ran it. Rerun the targets \
 rather than editing the page."""
-ORDER = ["## Parameters", "## THD against amplitude", "## Supply ripple", "## Trim hold"]
+ORDER = ["## THD against amplitude", "## Supply ripple", "## Trim hold"]
 
 
 def write(section):

@@ -1,6 +1,5 @@
 import argparse
 import dataclasses
-import fcntl
 import hashlib
 import re
 import subprocess
@@ -8,6 +7,8 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+
+from pudrix import record
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = "pudrix/crossings.toml"
@@ -306,29 +307,8 @@ def mismatch_section(result, benches, samples):
     return "\n".join(text) + "\n", bool(notes)
 
 
-def sections(text):
-    found, heading = {}, None
-    for line in text.splitlines(keepends=True):
-        if line.startswith("## "):
-            heading = line.strip()
-        if heading:
-            found[heading] = found.get(heading, "") + line
-    return found
-
-
 def write_document(path, section):
-    """The page with this section in place of its old one, and the other section kept as it was."""
-    with open(path, "a+") as page:
-        # both targets may finish at once, so the page is read and written under a lock
-        fcntl.flock(page, fcntl.LOCK_EX)
-        page.seek(0)
-        kept = sections(page.read())
-        kept[section.split("\n", 1)[0]] = section
-        parts = [TITLE + "\n", INTRODUCTION + "\n"]
-        parts += [kept[heading].rstrip() + "\n" for heading in ("## Crossings", "## Mismatch") if heading in kept]
-        page.seek(0)
-        page.truncate()
-        page.write("\n".join(parts))
+    record.write_section(path, f"{TITLE}\n\n{INTRODUCTION}", ["## Crossings", "## Mismatch"], section)
 
 
 def names(text, known, what):

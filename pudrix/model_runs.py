@@ -58,7 +58,7 @@ def runs_table(results):
 
 
 def failure_list(notes):
-    return ["", "These runs failed.", "", *[f"{index}. {note}" for index, note in enumerate(notes, 1)]] if notes else []
+    return crossings.failure_list([f"{index}. {note}" for index, note in enumerate(notes, 1)])
 
 
 def thd_command(corner):

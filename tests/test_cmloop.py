@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pudrix import bench, cmloop
+from pudrix import cmloop
 from pudrix.measure import MeasureError
 
 FREQUENCY = np.logspace(3, 9, 121)
@@ -38,31 +38,28 @@ def fake_run(tmp_path, poles, sweeps=3):
     return run
 
 
-def margin(tmp_path, monkeypatch, poles, sweeps=3):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(bench, "header", lambda: "")
-    monkeypatch.setattr(bench, "run", fake_run(tmp_path, poles, sweeps))
+def margin(tmp_path, command_bench, poles, sweeps=3):
+    command_bench(fake_run(tmp_path, poles, sweeps))
     return dict(cmloop.figures())["pm_deg"]
 
 
-def test_the_worst_loop_is_found_wherever_it_is(tmp_path, monkeypatch):
+def test_the_worst_loop_is_found_wherever_it_is(tmp_path, command_bench):
     for where in (("cmloop_code0_20", 1), ("cmloop_code7_10", 3)):
-        found = margin(tmp_path, monkeypatch, {where: 3e6})
+        found = margin(tmp_path, command_bench, {where: 3e6})
         assert found == pytest.approx(expected_margin(3e6), abs=1)
         assert found < expected_margin(1e8) - 10
 
 
-def test_two_poor_loops_in_both_orders(tmp_path, monkeypatch):
+def test_two_poor_loops_in_both_orders(tmp_path, command_bench):
     first = {("cmloop_code0_20", 2): 3e6, ("cmloop_code7_20", 2): 6e6}
     second = {("cmloop_code0_20", 2): 6e6, ("cmloop_code7_20", 2): 3e6}
     for poles in (first, second):
-        assert margin(tmp_path, monkeypatch, poles) == pytest.approx(expected_margin(3e6), abs=1)
+        assert margin(tmp_path, command_bench, poles) == pytest.approx(expected_margin(3e6), abs=1)
 
 
-def test_a_missing_sweep_fails(tmp_path, monkeypatch):
+def test_a_missing_sweep_fails(tmp_path, command_bench):
     with pytest.raises(MeasureError):
-        margin(tmp_path, monkeypatch, {}, sweeps=2)
+        margin(tmp_path, command_bench, {}, sweeps=2)
 
 
 def test_a_deck_drives_each_node_alone():

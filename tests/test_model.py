@@ -48,11 +48,8 @@ def fake_run(folder, cutoffs, skip=()):
     return run
 
 
-def figures(tmp_path, monkeypatch, cutoffs, skip=()):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(bench, "header", lambda: "")
-    monkeypatch.setattr(bench, "run", fake_run(tmp_path, cutoffs, skip))
+def figures(tmp_path, command_bench, cutoffs, skip=()):
+    command_bench(fake_run(tmp_path, cutoffs, skip))
     return dict(model.figures())
 
 
@@ -61,8 +58,8 @@ def cutoffs(transistor_10, model_10, transistor_20, model_20):
             "ac_transistor_code4_20": transistor_20, "model_code4_20": model_20}
 
 
-def test_fitted_parameters_come_back(tmp_path, monkeypatch):
-    found = figures(tmp_path, monkeypatch, cutoffs(10e6, 10e6, 20e6, 20e6))
+def test_fitted_parameters_come_back(tmp_path, command_bench):
+    found = figures(tmp_path, command_bench, cutoffs(10e6, 10e6, 20e6, 20e6))
     assert found["model_gm_us"] == pytest.approx(300, rel=1e-4)
     assert found["model_go_us"] == pytest.approx(4, rel=1e-4)
     assert found["model_gin_us"] == pytest.approx(0.5, rel=1e-4)
@@ -74,22 +71,22 @@ def test_fitted_parameters_come_back(tmp_path, monkeypatch):
     assert found["f3db_error_pct"] == pytest.approx(0, abs=0.05)
 
 
-def test_the_worse_range_in_both_orders(tmp_path, monkeypatch):
+def test_the_worse_range_in_both_orders(tmp_path, command_bench):
     for chosen in (cutoffs(10e6, 10.4e6, 20e6, 20.2e6), cutoffs(10e6, 10.1e6, 20e6, 19.2e6)):
-        found = figures(tmp_path, monkeypatch, chosen)
+        found = figures(tmp_path, command_bench, chosen)
         assert found["f3db_error_pct"] == pytest.approx(4, abs=0.05)
         assert found["transistor_f3db_20_mhz"] == pytest.approx(20, rel=1e-3)
 
 
-def test_a_model_too_slow_counts_as_much_as_one_too_fast(tmp_path, monkeypatch):
-    low = figures(tmp_path, monkeypatch, cutoffs(10e6, 9.8e6, 20e6, 20e6))["f3db_error_pct"]
-    high = figures(tmp_path, monkeypatch, cutoffs(10e6, 10.2e6, 20e6, 20e6))["f3db_error_pct"]
+def test_a_model_too_slow_counts_as_much_as_one_too_fast(tmp_path, command_bench):
+    low = figures(tmp_path, command_bench, cutoffs(10e6, 9.8e6, 20e6, 20e6))["f3db_error_pct"]
+    high = figures(tmp_path, command_bench, cutoffs(10e6, 10.2e6, 20e6, 20e6))["f3db_error_pct"]
     assert low == pytest.approx(2, abs=0.05) and high == pytest.approx(2, abs=0.05)
 
 
-def test_a_missing_sweep_fails(tmp_path, monkeypatch):
+def test_a_missing_sweep_fails(tmp_path, command_bench):
     with pytest.raises(MeasureError):
-        figures(tmp_path, monkeypatch, cutoffs(10e6, 10e6, 20e6, 20e6), skip=("reverse",))
+        figures(tmp_path, command_bench, cutoffs(10e6, 10e6, 20e6, 20e6), skip=("reverse",))
 
 
 def test_the_model_filter_has_six_model_cells():
@@ -118,12 +115,10 @@ def write_cells(folder, cells):
             np.savetxt(folder / f"{name}.txt", complex_columns(*vectors))
 
 
-def test_each_cell_of_a_deck_gets_its_own_parameters(tmp_path, monkeypatch):
+def test_each_cell_of_a_deck_gets_its_own_parameters(tmp_path, command_bench):
     cells = [CELL | {"gm": 280e-6, "gsupply": 3e-9}, CELL | {"gm": 320e-6, "a3": -0.02, "gsupply": -1e-9}]
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     decks = []
-    monkeypatch.setattr(bench, "run", lambda deck, name: decks.append(deck) or write_cells(tmp_path, cells))
+    command_bench(lambda deck, name: decks.append(deck) or write_cells(tmp_path, cells))
     found = model.characterise_cells("", 4, ["1", "2"])
     assert [cell["gm"] for cell in found] == pytest.approx([280e-6, 320e-6], rel=1e-4)
     assert [cell["gsupply"] for cell in found] == pytest.approx([3e-9, -1e-9], rel=1e-6)
@@ -131,10 +126,8 @@ def test_each_cell_of_a_deck_gets_its_own_parameters(tmp_path, monkeypatch):
     assert "XDUT2 INP2 INN2 OUTP2 OUTN2 OUTP2 OUTN2 " in decks[0] and "XDUT " not in decks[0]
 
 
-def test_a_deck_short_of_a_cell_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(bench, "run", lambda deck, name: write_cells(tmp_path, [CELL | {"gsupply": 0}]))
+def test_a_deck_short_of_a_cell_fails(tmp_path, command_bench):
+    command_bench(lambda deck, name: write_cells(tmp_path, [CELL | {"gsupply": 0}]))
     with pytest.raises(MeasureError):
         model.characterise_cells("", 4, ["1", "2"])
 

@@ -42,26 +42,23 @@ def fake_run(folder, rejections, skip=()):
     return run
 
 
-def figures(tmp_path, monkeypatch, rejections, skip=()):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(bench, "header", lambda: "")
+def figures(tmp_path, monkeypatch, command_bench, rejections, skip=()):
     monkeypatch.setattr(model_ripple, "spectrum", lambda: TONES)
-    monkeypatch.setattr(bench, "run", fake_run(tmp_path, rejections, skip))
+    command_bench(fake_run(tmp_path, rejections, skip))
     return dict(model_ripple.figures())
 
 
-def test_the_worst_harmonic_is_found_in_either_range(tmp_path, monkeypatch):
+def test_the_worst_harmonic_is_found_in_either_range(tmp_path, monkeypatch, command_bench):
     for rejections, worst in (({"20": [50, 38, 60], "10": [52, 44, 70]}, 38), ({"20": [50, 44, 60], "10": [52, 70, 37]}, 37)):
-        found = figures(tmp_path, monkeypatch, rejections)
+        found = figures(tmp_path, monkeypatch, command_bench, rejections)
         assert found["model_ripple_20_db"] == pytest.approx(min(rejections["20"]), abs=0.05)
         assert found["model_ripple_10_db"] == pytest.approx(min(rejections["10"]), abs=0.05)
         assert found["model_ripple_db"] == pytest.approx(worst, abs=0.05)
         assert found["model_ac_ripple_10_db"] == pytest.approx(min(rejections["10"]) + 1)
 
 
-def test_figures_and_rows_of_one_sample(tmp_path, monkeypatch):
-    found = figures(tmp_path, monkeypatch, {"20": [50, 38, 60], "10": [52, 44, 70]})
+def test_figures_and_rows_of_one_sample(tmp_path, monkeypatch, command_bench):
+    found = figures(tmp_path, monkeypatch, command_bench, {"20": [50, 38, 60], "10": [52, 44, 70]})
     assert [found[f"cell{index}_gsupply_ns"] for index in range(1, 7)] == pytest.approx([1, 2, 3, 4, 5, 6], rel=1e-6)
     assert found["model_ripple_20_mhz"] == pytest.approx(2.2)
     assert found["model_2mhz_20_db"] == pytest.approx(60)
@@ -76,9 +73,9 @@ def test_figures_and_rows_of_one_sample(tmp_path, monkeypatch):
     assert sweep[:FREQUENCY.size] == pytest.approx(60 - 20 * np.log10(1 + FREQUENCY / 1e7))
 
 
-def test_a_missing_waveform_fails(tmp_path, monkeypatch):
+def test_a_missing_waveform_fails(tmp_path, monkeypatch, command_bench):
     with pytest.raises(MeasureError):
-        figures(tmp_path, monkeypatch, {"20": [50, 38, 60], "10": [52, 44, 70]}, skip=("model_10",))
+        figures(tmp_path, monkeypatch, command_bench, {"20": [50, 38, 60], "10": [52, 44, 70]}, skip=("model_10",))
 
 
 def test_the_spectrum_is_fixed_and_falls_as_one_over_k():

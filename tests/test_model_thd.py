@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pudrix import bench, model_thd, thd
+from pudrix import model_thd, thd
 from pudrix.measure import MeasureError
 from test_model import write_cell
 
@@ -23,19 +23,16 @@ def fake_run(folder, decks, levels):
     return run
 
 
-def figures(tmp_path, monkeypatch, levels):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(bench, "header", lambda: "")
+def figures(tmp_path, command_bench, levels):
     decks = {}
-    monkeypatch.setattr(bench, "run", fake_run(tmp_path, decks, levels))
+    command_bench(fake_run(tmp_path, decks, levels))
     return dict(model_thd.figures()), decks
 
 
-def test_each_amplitude_gets_its_own_distortion(tmp_path, monkeypatch):
+def test_each_amplitude_gets_its_own_distortion(tmp_path, command_bench):
     levels = {f"thd_model_{mvpp}mvpp": -80 + 6 * index for index, mvpp in enumerate(model_thd.AMPLITUDES_MVPP)}
     levels["thd_transistor_400mvpp"] = -63
-    found, decks = figures(tmp_path, monkeypatch, levels)
+    found, decks = figures(tmp_path, command_bench, levels)
     for mvpp in model_thd.AMPLITUDES_MVPP:
         assert found[f"model_{mvpp}mvpp_dbc"] == pytest.approx(levels[f"thd_model_{mvpp}mvpp"], abs=0.1)
     assert found["transistor_400mvpp_dbc"] == pytest.approx(-63, abs=0.1)
@@ -44,7 +41,7 @@ def test_each_amplitude_gets_its_own_distortion(tmp_path, monkeypatch):
     assert " pudrix_model" in decks["thd_model_100mvpp"] and " pudrix_model" not in decks["thd_transistor_400mvpp"]
 
 
-def test_a_run_that_wrote_no_tone_fails(tmp_path, monkeypatch):
+def test_a_run_that_wrote_no_tone_fails(tmp_path, command_bench):
     (tmp_path / "thd.txt").unlink(missing_ok=True)
     with pytest.raises(MeasureError):
-        figures(tmp_path, monkeypatch, {})
+        figures(tmp_path, command_bench, {})

@@ -49,17 +49,14 @@ def fake_run(folder, drift, butterworth):
     return run
 
 
-def figures(tmp_path, monkeypatch, drift, butterworth=()):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(bench, "header", lambda at_trim_point=False: HEADER)
-    monkeypatch.setattr(bench, "run", fake_run(tmp_path, drift, butterworth))
+def figures(tmp_path, command_bench, drift, butterworth=()):
+    command_bench(fake_run(tmp_path, drift, butterworth), HEADER)
     return dict(trimhold.figures())
 
 
-def test_the_code_is_held_and_the_extremes_found_where_they_are(tmp_path, monkeypatch, capsys):
+def test_the_code_is_held_and_the_extremes_found_where_they_are(tmp_path, command_bench, capsys):
     drift = {("20", 3.0, -40): 0.97, ("20", 3.6, 125): 1.04, ("10", 3.0, 125): 0.98, ("10", 3.6, -40): 1.03}
-    found = figures(tmp_path, monkeypatch, drift, [("20", 3.6, -40), ("10", 3.0, 125)])
+    found = figures(tmp_path, command_bench, drift, [("20", 3.6, -40), ("10", 3.0, 125)])
     held = 0.95 * measure.trim_factor(5) / measure.trim_factor(4)
     assert found["code"] == 5
     assert found["f3db_20_min_mhz"] == pytest.approx(20 * held * 0.97, rel=1e-3)
@@ -74,9 +71,9 @@ def test_the_code_is_held_and_the_extremes_found_where_they_are(tmp_path, monkey
                      "f3db_10_min_mhz at 3.0 V, 125 C", "f3db_10_max_mhz at 3.6 V, -40 C", "gd_dev_10_pct at 3.0 V, 125 C"]
 
 
-def test_two_drifts_in_both_orders(tmp_path, monkeypatch, capsys):
+def test_two_drifts_in_both_orders(tmp_path, command_bench, capsys):
     for low, high in (((3.0, -40), (3.6, 125)), ((3.6, 125), (3.0, -40))):
-        found = figures(tmp_path, monkeypatch, {("20", *low): 0.97, ("20", *high): 0.98})
+        found = figures(tmp_path, command_bench, {("20", *low): 0.97, ("20", *high): 0.98})
         assert found["f3db_20_min_mhz"] == pytest.approx(20 * 0.95 * measure.trim_factor(5) / measure.trim_factor(4) * 0.97, rel=1e-3)
         assert capsys.readouterr().out.splitlines()[0] == f"f3db_20_min_mhz at {trimhold.point(*low)}"
 

@@ -90,8 +90,8 @@ The first `make trim-hold` run chose code 4 at all five process corners, and the
 
 ## Behavioural model optimistic on supply ripple
 
-Over six mismatch samples at typical, the model filter rejects 2 MHz ripple by 64.2 dB at worst, against 53.6 dB for the transistor filter in the psrr deck (model_ripple bench). The model's only supply path is each cell's supply term, fitted at low frequency to the mismatched cell, and the ripple in most samples comes through the transistor blocks around the cells. The transistors also turn the ripple on the bias lines into a differential signal through the gain of cells that carry the mismatch's DC imbalance, which the model leaves out. No fix was kept. The model's ripple runs are recorded as optimistic, and the psrr bench remains the figure that counts.
+Over six mismatch samples at typical, the model filter rejects 2 MHz ripple by 64.2 dB at worst, against 53.6 dB for the transistor filter in the psrr deck (model_ripple bench, both on the extracted transconductor). The model's only supply path is each cell's supply term, fitted at low frequency to the mismatched cell, and the ripple in most samples comes through the transistor blocks around the cells. The transistors also turn the ripple on the bias lines into a differential signal through the gain of cells that carry the mismatch's DC imbalance, which the model leaves out. No fix was kept. The model's ripple runs are recorded as optimistic, and the psrr bench remains the figure that counts.
 
 ## Function bench past its time-out in CI
 
-In the first CI run with the model bench and the circuit faults, the function bench's 5 us transient of the whole IP took 29 minutes at tt and at slow_cold and did not finish at fast_hot within signoff's default 30 minutes, with eight simulations sharing the machine. The same deck at tt alone took 17 minutes. The bench now has an hour (`minutes = 60`), and the deck is unchanged.
+In the first CI run with the model bench and the circuit faults, the function bench's 5 us transient of the whole IP took 29 minutes at tt and at slow_cold and did not finish at fast_hot within signoff's default 30 minutes, with eight simulations sharing the machine. The same deck at tt alone took 17 minutes. The bench now has an hour (`minutes = 60`), and the deck is unchanged. These are CI runs with the extracted transconductor.

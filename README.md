@@ -44,7 +44,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its limit, typical and w
 | Supply current | startup | 6.53 mA | | 8 mA |
 | Cutoff of the behavioural model against the transistors, worse range | model | 0.55 % | 0.57 % (slow_cold) | 3 % |
 
-Q5 and Q7 keep 0.36 V or more at DC at every corner, in an operating-point deck of the schematic. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The model row compares the filter built from six behavioural cells, each fitted to the extracted cell at the same corner, with the transistor filter at code 4. The whole `.ci/run` took 2016 s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
+Q5 and Q7 keep 0.36 V or more at DC at every corner, in an operating-point deck of the schematic. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The model row compares the filter built from six behavioural cells, each fitted to the extracted cell at the same corner, with the transistor filter at code 4. The whole `.ci/run` took 1711 s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
 
 ## Set-up
 

@@ -1,4 +1,4 @@
-Pudrix bias loop gains, each loop broken in turn with the six cells connected, codes 0 and 7
+Pudrix bias loop gains, each loop broken in turn with the six cells connected, DAC codes 0 and 63
 .include harness.spice
 
 * the filter from its blocks, with the bias block's two loops on breaks
@@ -9,9 +9,9 @@ XG32 V3N V3P V2P V2N V2P V2N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XG23 V2P V2N V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XGT3 V3N V3P V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XCAPS V1P V1N V2P V2N V3P V3N RANGEON SWITCHON BIAS2 VDD 0 pudrix_caps
-XBUFFER V3P V3N OUTP OUTN BIAS2 VDD 0 pudrix_buffer
-XBIAS VREF IREF TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 VD VB VCM BIAS1 BIAS2 RAILOUT RAILGATE IE1OUT IE1GATE VDD 0 pudrix_bias
-XPINS RANGE TRIM0 TRIM1 TRIM2 RANGEON SWITCHON TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 BIAS2 VDD 0 pudrix_pins
+XBUFFER V3P V3N OUTP OUTN BIAS2 POWERDOWN POWERUP VDD 0 pudrix_buffer
+XBIAS VREF IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP VD VB VCM BIAS1 BIAS2 RAILOUT RAILGATE IE1OUT IE1GATE VDD 0 pudrix_bias
+XPINS RANGE TRIM0 TRIM1 TRIM2 PD RANGEON SWITCHON CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP BIAS2 VDD 0 pudrix_pins
 
 .param loop=1 code=0
 LBREAKRAIL RAILOUT RAILGATE 1G
@@ -23,6 +23,7 @@ VTESTIE1 TESTIE1 0 dc 0 ac {loop==2}
 
 VDD VDD 0 {vdd}
 VRANGE RANGEDRIVE 0 0
+VPD PDDRIVE 0 0
 VTRIM0 TRIMDRIVE0 0 {vdd*(code-2*floor(code/2))}
 VTRIM1 TRIMDRIVE1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VTRIM2 TRIMDRIVE2 0 {vdd*floor(code/4)}

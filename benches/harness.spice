@@ -7,6 +7,7 @@ RRANGE RANGEDRIVE RANGE 1k
 RTRIM0 TRIMDRIVE0 TRIM0 1k
 RTRIM1 TRIMDRIVE1 TRIM1 1k
 RTRIM2 TRIMDRIVE2 TRIM2 1k
+RPD PDDRIVE PD 1k
 
 * 200 ohm per side around the VCM pin
 ECM CM 0 VCM 0 1

@@ -1,4 +1,4 @@
-.subckt pudrix INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 VREF IREF VDD VSS
+.subckt pudrix INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDD VSS
 
 * node 1
 XGIN INP INN V1P V1N V1P V1N VD VB VCM BIAS1 BIAS2 VDD VSS pudrix_gm
@@ -13,9 +13,9 @@ XG23 V2P V2N V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD VSS pudrix_gm
 XGT3 V3N V3P V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD VSS pudrix_gm
 
 XCAPS V1P V1N V2P V2N V3P V3N RANGEON SWITCHON BIAS2 VDD VSS pudrix_caps
-XBUFFER V3P V3N OUTP OUTN BIAS2 VDD VSS pudrix_buffer
-XBIAS VREF IREF TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 VD VB VCM BIAS1 BIAS2 RAILGATE RAILGATE IE1GATE IE1GATE VDD VSS pudrix_bias
-XPINS RANGE TRIM0 TRIM1 TRIM2 RANGEON SWITCHON TRIMQ0 TRIMQ1 TRIMQ2 TRIMB0 TRIMB1 TRIMB2 BIAS2 VDD VSS pudrix_pins
+XBUFFER V3P V3N OUTP OUTN BIAS2 POWERDOWN POWERUP VDD VSS pudrix_buffer
+XBIAS VREF IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP VD VB VCM BIAS1 BIAS2 RAILGATE RAILGATE IE1GATE IE1GATE VDD VSS pudrix_bias
+XPINS RANGE TRIM0 TRIM1 TRIM2 PD RANGEON SWITCHON CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP BIAS2 VDD VSS pudrix_pins
 
 * wire loads of the filter nodes and rails
 CWV1P V1P VSS 20f

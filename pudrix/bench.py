@@ -35,7 +35,7 @@ def moved(text, vdd, temp):
     return text
 
 
-DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 VREF IREF VDD 0 pudrix"
+DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDD 0 pudrix"
 
 
 def top(title, header_text, code, range_high, lines, dut=DUT):
@@ -54,6 +54,7 @@ def top(title, header_text, code, range_high, lines, dut=DUT):
         dut,
         "VDD VDD 0 {vdd}",
         *([] if range_high is None else [f"VRANGE RANGEDRIVE 0 {{{int(range_high)}*vdd}}"]),
+        "VPD PDDRIVE 0 0",
         *[f"VTRIM{bit} TRIMDRIVE{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)],
         *lines,
         ".end",

@@ -15,8 +15,8 @@ CONFIGURATION = "pudrix/crossings.toml"
 DOCUMENT = "doc/crossings.md"
 FOLDER = "build/signoff/crossings"
 SOURCES = ["circuits", "benches", "signoff", "pudrix", ":!pudrix/crossings.*"]
-CROSSING_BENCHES = ["trim", "thd", "integrator", "cmloop", "biasloop", "startup", "range_toggle", "psrr"]
-MISMATCH_BENCHES = ["trim", "offset"]
+CROSSING_BENCHES = ["trim", "thd", "integrator", "cmloop", "biasloop", "startup", "range_toggle", "psrr", "pd", "dac"]
+MISMATCH_BENCHES = ["trim", "offset", "cell_gm"]
 CROSSINGS = {
     "ss_hot": ("slow_cold", {"temp": 125}),
     "ff_cold": ("fast_hot", {"temp": -40}),

@@ -350,3 +350,23 @@ def cubic_term(x, y):
     if g1 == 0:
         raise MeasureError("the transfer curve has no linear term")
     return float(g1), float(g3 / g1)
+
+
+def dac_steps_pct(currents):
+    """Each code's transconductance step in percent, from IE1 at successive codes, since gm follows 1/IE1."""
+    current = _arr(currents, "currents")
+    if current.size < 2:
+        raise MeasureError("need IE1 at two codes or more")
+    if np.any(current <= 0):
+        raise MeasureError("IE1 must be positive at every code")
+    return 100 * (current[:-1] / current[1:] - 1)
+
+
+def step_error_pct(steps, nominal):
+    """The largest departure of a step from the nominal step, both in percent."""
+    return float(np.max(np.abs(_arr(steps, "steps") - _num(nominal, "nominal"))))
+
+
+def backward_steps(steps):
+    """How many steps move the transconductance down or not at all."""
+    return int(np.count_nonzero(_arr(steps, "steps") <= 0))

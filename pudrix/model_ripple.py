@@ -16,7 +16,7 @@ SETTLING_PERIODS = 1
 MEASURED_PERIODS = 2
 CELLS = [str(index) for index in range(1, model.CELLS + 1)]
 COLUMNS = ["frequency_hz", "rejection_db", "range", "source", "analysis"]
-DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 VREF IREF SUPPLY 0 pudrix_model"
+DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF SUPPLY 0 pudrix_model"
 
 
 def spectrum(seed=SPECTRUM_SEED):

@@ -7,6 +7,9 @@ import numpy as np
 from pudrix import measure
 
 RIPPLE = 50e-3
+POWER_DOWN_WINDOW = 2e-6
+SLEEP_SETTLING = 1e-6
+TOLERANCE = 20e-3
 
 
 def folder():
@@ -20,7 +23,7 @@ def function():
     data = measure.read_wrdata(folder() / "function.txt", ["output", "input"])
     time, output, source = data["scale"], data["output"], data["input"]
     gains = {}
-    for frequency, periods in ((2e6, 4), (80e6, 160)):
+    for frequency, periods in ((2e6, 2), (80e6, 80)):
         gains[frequency] = measure.tone(time, output, frequency, periods) / measure.tone(time, source, frequency, periods)
     yield "passband_db", 20 * np.log10(gains[2e6])
     yield "stopband_db", 20 * np.log10(gains[2e6] / gains[80e6])
@@ -61,7 +64,7 @@ def startup():
     if reached.size == 0:
         raise measure.MeasureError("the supply never reaches 90 % of its final value")
     start = time[reached[0]]
-    settle = max(measure.settling_time(time, data["outputs"] / 2, start, 20e-3),
+    settle = max(measure.settling_time(time, data["outputs"] / 2, start, TOLERANCE),
                  measure.settling_time(time, current, start, 0.05 * current[-1]))
     yield "settle_us", settle * 1e6
     yield "idd_ma", current[-1] * 1e3
@@ -70,14 +73,34 @@ def startup():
 def biasloop():
     sweeps = measure.read_wrdata_blocks(folder() / "biasloop.txt", ["rail", "ie1"], 4)
     margins = {}
-    for index, (code, loop) in enumerate((c, l) for c in (0, 7) for l in ("rail", "ie1")):
-        margins[f"{loop} loop, code {code}"] = measure.phase_margin(sweeps[index]["scale"], -sweeps[index][loop])
+    # trim codes 0 and 7 are DAC codes 0 and 63
+    for index, (code, loop) in enumerate((c, l) for c in (0, 63) for l in ("rail", "ie1")):
+        margins[f"{loop}_code{code}_deg"] = measure.phase_margin(sweeps[index]["scale"], -sweeps[index][loop])
+    yield from margins.items()
     where, margin = measure.worst(margins)
     print(f"worst loop: {where}")
     yield "pm_deg", margin
 
 
-BENCHES = {"function": function, "psrr": psrr, "cell_cmloop": cell_cmloop, "integrator": integrator, "startup": startup, "biasloop": biasloop}
+def pd():
+    names = ["drive", "current", "node1", "node2", "node3", "outputs", "output"]
+    data = measure.read_wrdata(folder() / "pd.txt", names)
+    time, drive = data["scale"], data["drive"]
+    high = drive > drive.max() / 2
+    rises, falls = np.nonzero(~high[:-1] & high[1:])[0], np.nonzero(high[:-1] & ~high[1:])[0]
+    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+        raise measure.MeasureError("PD does not rise once and then fall once")
+    asleep, awake = time[rises[0] + 1], time[falls[0] + 1]
+    window = (time >= awake - POWER_DOWN_WINDOW) & (time < awake)
+    if time[window][0] - asleep < SLEEP_SETTLING:
+        raise measure.MeasureError(f"PD is high for {(awake - asleep) * 1e6:.3g} us, too short for its current")
+    yield "pd_ua", -np.mean(data["current"][window]) * 1e6
+    settle = [measure.settling_time(time, data[name] / 2, awake, TOLERANCE) for name in names[2:6]]
+    settle.append(measure.settling_time(time, data["output"], awake, TOLERANCE))
+    yield "wake_us", max(settle) * 1e6
+
+
+BENCHES = {"function": function, "pd": pd, "psrr": psrr, "cell_cmloop": cell_cmloop, "integrator": integrator, "startup": startup, "biasloop": biasloop}
 
 
 def main(arguments):

@@ -6,7 +6,8 @@ import pytest
 
 from pudrix.measure import (MeasureError, read_wrdata, cutoff, group_delay,
                             group_delay_deviation_pct, tone, thd_dbc, rejection_db, harmonic_rejection, worst,
-                            trim_factor, predict_code, choose_code, settling_time, phase_margin)
+                            trim_factor, predict_code, choose_code, settling_time, phase_margin,
+                            dac_steps_pct, step_error_pct, backward_steps)
 
 CASES = Path(__file__).parent / "cases"
 F = np.logspace(3, 9, 1201)            # 1 kHz .. 1 GHz, 200 points/decade
@@ -321,3 +322,40 @@ def test_phase_margin_of_two_poles():
         phase_margin(frequency, np.abs(loop))
     with pytest.raises(MeasureError):
         phase_margin(frequency[:100], loop[:100])
+
+
+def test_dac_steps_of_an_ideal_string():
+    ie1 = 100e-6 / 1.00481 ** np.arange(64)
+    steps = dac_steps_pct(ie1)
+    assert steps.size == 63
+    assert steps == pytest.approx(0.481, abs=1e-9)
+    assert step_error_pct(steps, 0.481) == pytest.approx(0, abs=1e-9)
+    assert backward_steps(steps) == 0
+
+
+def test_dac_step_error_finds_the_worst_step_either_way():
+    for wrong, size in ((5, 0.531), (40, 0.401)):
+        gains = np.ones(64)
+        gains[1:] = 1.00481
+        gains[wrong + 1] = 1 + size / 100
+        ie1 = 100e-6 / np.cumprod(gains)
+        steps = dac_steps_pct(ie1)
+        assert step_error_pct(steps, 0.481) == pytest.approx(abs(size - 0.481), rel=1e-6)
+        assert backward_steps(steps) == 0
+
+
+def test_dac_counts_backward_steps():
+    ie1 = list(100e-6 / 1.00481 ** np.arange(64))
+    ie1[10], ie1[11] = ie1[11], ie1[10]
+    steps = dac_steps_pct(ie1)
+    assert backward_steps(steps) == 1
+    assert step_error_pct(steps, 0.481) == pytest.approx(0.481 * 2, rel=0.01)
+
+    # a DAC that runs the wrong way is all backward steps
+    assert backward_steps(dac_steps_pct(ie1[::-1])) == 62
+
+
+def test_dac_refuses_bad_currents():
+    for bad in ([], [1e-4], [1e-4, float("nan")], [1e-4, -1e-4], "ie1"):
+        with pytest.raises(MeasureError):
+            step_error_pct(dac_steps_pct(bad), 0.481)

@@ -24,9 +24,12 @@ def figures(bench, folder, monkeypatch):
 
 
 def test_function_gains(tmp_path, monkeypatch):
-    time = np.arange(0, 5e-6, 0.25e-9)
+    time = np.arange(0, 2.5e-6, 0.5e-9)
     source = 0.1 * np.sin(2 * np.pi * 2e6 * time) + 0.1 * np.sin(2 * np.pi * 80e6 * time)
     output = 0.9 * 0.1 * np.sin(2 * np.pi * 2e6 * time - 0.2) + 0.03 * 0.1 * np.sin(2 * np.pi * 80e6 * time + 1)
+
+    # the supply ramp and start-up, which the gains must leave out
+    output = np.where(time < 1.4e-6, 0.3 * output + 0.5 * time / 1.4e-6, output)
     write(tmp_path / "function.txt", time, output, source)
     result = figures("function", tmp_path, monkeypatch)
     assert result["passband_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
@@ -50,6 +53,34 @@ def test_startup_settling(tmp_path, monkeypatch):
     result = figures("startup", tmp_path, monkeypatch)
     assert result["idd_ma"] == pytest.approx(6.5, rel=1e-3)
     assert result["settle_us"] == pytest.approx(math.log(1.6 / 20e-3), rel=0.02)
+
+
+def power_down_record(path, constants, drive_edges=((4e-6, 9e-6),)):
+    """A power-down run with PD high between each pair of edges and each node settling from 9 us."""
+    time = np.linspace(0, 16e-6, 1601)
+    drive = sum(np.where((time >= rise) & (time < fall), 3.3, 0.0) for rise, fall in drive_edges)
+    current = np.where(drive > 0, -7e-6, -6.5e-3)
+    current[(time >= 4e-6) & (time < 4.5e-6)] = -1e-3
+    waves = [final + step * np.exp(-np.maximum(time - 9e-6, 0) / tau) for final, step, tau in constants]
+    write(path, time, drive, current, *[2 * wave for wave in waves[:4]], waves[4])
+
+
+def test_power_down_current_and_wake(tmp_path, monkeypatch):
+    for slow, expected in ((2, 0.8e-6 * math.log(1.2 / 20e-3)), (4, 0.9e-6 * math.log(0.3 / 20e-3))):
+        constants = [(2.4, 0.5, 0.2e-6), (2.4, 0.6, 0.3e-6), (2.4, 0.4, 0.25e-6), (1.6, 1.0, 0.1e-6), (5e-3, 0.2, 0.3e-6)]
+        constants[slow] = (constants[slow][0], 1.2 if slow < 4 else 0.3, 0.8e-6 if slow < 4 else 0.9e-6)
+        power_down_record(tmp_path / "pd.txt", constants)
+        result = figures("pd", tmp_path, monkeypatch)
+        assert result["pd_ua"] == pytest.approx(7, rel=1e-3)
+        assert result["wake_us"] == pytest.approx(expected * 1e6, rel=0.03)
+
+
+def test_power_down_needs_one_pulse(tmp_path, monkeypatch):
+    constants = [(2.4, 0.5, 0.2e-6)] * 4 + [(0, 0.1, 0.2e-6)]
+    for edges in (((4e-6, 20e-6),), ((4e-6, 5e-6), (6e-6, 9e-6)), ((8.5e-6, 9e-6),)):
+        power_down_record(tmp_path / "pd.txt", constants, edges)
+        with pytest.raises(MeasureError):
+            figures("pd", tmp_path, monkeypatch)
 
 
 def test_missing_files_fail(tmp_path, monkeypatch):
@@ -76,3 +107,18 @@ def test_cell_loop_margin_takes_the_worst_sweep(tmp_path, monkeypatch):
     write_sweeps((60, 70, 52))
     with pytest.raises(MeasureError):
         figures("cell_cmloop", tmp_path, monkeypatch)
+
+
+def test_bias_loop_margins_by_loop_and_code(tmp_path, monkeypatch):
+    frequency = np.logspace(3, 9, 121)
+    for margins in ((60, 70, 52, 65), (75, 48, 80, 62)):
+        with open(tmp_path / "biasloop.txt", "w") as handle:
+            for margin in margins:
+                # each loop crosses unity at 1 MHz, where a delay leaves the given margin
+                loop = 1e6 / (1j * frequency) * np.exp(-1j * np.radians(90 - margin) * frequency / 1e6)
+                columns = [frequency, -loop.real, -loop.imag]
+                np.savetxt(handle, np.column_stack(columns + columns))
+        result = figures("biasloop", tmp_path, monkeypatch)
+        names = ["rail_code0_deg", "ie1_code0_deg", "rail_code63_deg", "ie1_code63_deg"]
+        assert [result[name] for name in names] == pytest.approx(margins, abs=0.5)
+        assert result["pm_deg"] == pytest.approx(min(margins), abs=0.5)

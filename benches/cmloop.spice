@@ -6,7 +6,7 @@ XG32 V3N V3P V2P V2N S2P S2N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XG23 V2P V2N V3P V3N S3P S3N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XGT3 V3N V3P V3P V3N S3P S3N VD VB VCM BIAS1 BIAS2 VDD 0 pudrix_gm
 XCAPS V1P V1N V2P V2N V3P V3N RANGEON SWITCHON BIAS2 VDD 0 pudrix_caps
-XBUFFER V3P V3N OUTP OUTN BIAS2 POWERDOWN POWERUP VDD 0 pudrix_buffer
+XBUFFER V3P V3N OUTP OUTN BIAS2 POWERUP VDD 0 pudrix_buffer
 XBIAS VREF IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP VD VB VCM BIAS1 BIAS2 RAILGATE RAILGATE IE1GATE IE1GATE VDD 0 pudrix_bias
 XPINS RANGE TRIM0 TRIM1 TRIM2 PD RANGEON SWITCHON CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP BIAS2 VDD 0 pudrix_pins
 

@@ -24,6 +24,6 @@ VHIGHN TN CM sin(0 -25m 80e6)
 save v(outp) v(outn) v(sp) v(sn)
 tran 0.5n 2.5u 0 0.5n uic
 linearize v(outp) v(outn) v(sp) v(sn)
-wrdata function.txt v(outp)-v(outn) v(sp)-v(sn)
+wrdata function.txt v(outp)-v(outn) v(sp)-v(sn) v(outp)+v(outn)
 .endc
 .end

@@ -13,7 +13,7 @@ XG23 V2P V2N V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD VSS pudrix_gm
 XGT3 V3N V3P V3P V3N V3P V3N VD VB VCM BIAS1 BIAS2 VDD VSS pudrix_gm
 
 XCAPS V1P V1N V2P V2N V3P V3N RANGEON SWITCHON BIAS2 VDD VSS pudrix_caps
-XBUFFER V3P V3N OUTP OUTN BIAS2 POWERDOWN POWERUP VDD VSS pudrix_buffer
+XBUFFER V3P V3N OUTP OUTN BIAS2 POWERUP VDD VSS pudrix_buffer
 XBIAS VREF IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP VD VB VCM BIAS1 BIAS2 RAILGATE RAILGATE IE1GATE IE1GATE VDD VSS pudrix_bias
 XPINS RANGE TRIM0 TRIM1 TRIM2 PD RANGEON SWITCHON CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP BIAS2 VDD VSS pudrix_pins
 

@@ -41,19 +41,16 @@ XRsensesil sense_join VSS VSS rsil w=0.5u l=2227.2u
 * rail followers
 * Each follower's source resistor is rsil where the chain's drop above it is, so every unit runs at
 * the replica's current at every temperature.
-XMvdon VDD POWERDOWN vd_supply VDD sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=24.8u pd=24.8u ; 200 ohm, opens the resistor in power-down
-XRvd vd_supply VD VSS rsil w=0.5u l=572.4u ; 65 uA
+XRvd VDD VD VSS rsil w=0.5u l=572.4u ; 65 uA
 XMvd1 VSS gate_vd VD VD sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u ; 20 uA a unit at 5 uA load
 XMvd2 VSS gate_vd VD VD sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u
 XMvd3 VSS gate_vd VD VD sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u
-XMvbon VDD POWERDOWN vb_supply VDD sg13_hv_pmos w=20u l=0.45u ng=2 as=4.8p ad=4.8p ps=24.8u pd=24.8u
-XRvbsil vb_supply vb_join VSS rsil w=0.5u l=572.4u ; 65 uA
+XRvbsil VDD vb_join VSS rsil w=0.5u l=572.4u ; 65 uA
 XRvb vb_join VB VSS rppd w=2u l=23.42u
 XMvb1 VSS gate_vb VB VB sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u ; 20 uA a unit at 5 uA load
 XMvb2 VSS gate_vb VB VB sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u
 XMvb3 VSS gate_vb VB VB sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u
-XMvcmon VDD POWERDOWN vcm_supply VDD sg13_hv_pmos w=6u l=0.45u ng=1 as=1.44p ad=1.44p ps=6.48u pd=6.48u ; 700 ohm against 46 kohm
-XRvcmsil vcm_supply vcm_join VSS rsil w=0.5u l=1863.2u ; sum of the drops, 20 uA
+XRvcmsil VDD vcm_join VSS rsil w=0.5u l=1863.2u ; sum of the drops, 20 uA
 XRvcm vcm_join VCM VSS rppd w=2u l=160.3u
 XMvcm VSS gate_vcm VCM VCM sg13_hv_pmos w=50u l=1u ng=5 as=14.4p ad=14.4p ps=62.88u pd=62.88u ; one unit, 4 kohm at the pin
 CwVD VD VSS 5f
@@ -389,22 +386,16 @@ CwBIAS2 BIAS2 VSS 5f
 
 * power-down
 * The IREF pin keeps its own diodes, so an outside reference current still has a path to VSS.
-* Every current that VDD feeds stops: both amplifier tails and the followers' resistors open, both
-* pass gates close, the rail chain and the IE1 mirror are pulled off at their gates, and the bias
-* lines and rails go to VSS. VCM at VSS turns the cells' common-mode pairs off, which lets their
-* load gates rise to VDD, so no cell's load can feed the outputs' pull-downs.
+* Both amplifier tails open, both pass gates close, and the rail chain and the IE1 mirror are
+* pulled off at their gates, so the followers stop and their resistors hold VD, VB and VCM at VDD
+* with no current. The bias lines go to VSS. Every HBT then rests near VDD, which keeps each
+* collector-emitter voltage under 1.5 V, and nothing in the IP gives the cells' leakage a path to VSS.
 XMrailoff RAILOUT POWERDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; discharges 2 pF in tens of ns
 XMie1off IE1OUT POWERDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMrailsleep gate_vd POWERUP VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; the followers and the copy see no gate drive
 XMmirrorsleep ie1_mirror POWERUP VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMbias1off BIAS1 POWERDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 XMbias2off BIAS2 POWERDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMvdoff VD POWERDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMvboff VB POWERDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
-XMvcmoff VCM POWERDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 Cwbias2_filter bias2_filter VSS 2f
-Cwvd_supply vd_supply VSS 2f
-Cwvb_supply vb_supply VSS 2f
-Cwvcm_supply vcm_supply VSS 2f
 
 .ends pudrix_bias

@@ -76,7 +76,7 @@ XMB5P CODEB5 CODE5 VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 as=0.72p ad=0.72p ps=3
 * power-down input
 XMPDN PDB PD VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u ; long channel keeps the crossover current small
 XMPDP PDB PD VDD VDD sg13_hv_pmos w=3u l=2u ng=1 as=0.72p ad=0.72p ps=3.48u pd=3.48u
-XMDOWNN POWERDOWN PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u ; gates of the bias block's and buffer's switches
+XMDOWNN POWERDOWN PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u ; gates of the bias block's switches
 XMDOWNP POWERDOWN PDB VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 as=0.72p ad=0.72p ps=3.48u pd=3.48u
 XMUPN POWERUP POWERDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
 XMUPP POWERUP POWERDOWN VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 as=0.72p ad=0.72p ps=3.48u pd=3.48u
@@ -110,7 +110,7 @@ CwCODE5 CODE5 VSS 5f
 CwCODEB5 CODEB5 VSS 5f
 CwPD PD VSS 3f
 CwPDB PDB VSS 3f
-CwPOWERDOWN POWERDOWN VSS 10f ; line to the bias block and the buffer
-CwPOWERUP POWERUP VSS 10f
+CwPOWERDOWN POWERDOWN VSS 10f ; line to the bias block
+CwPOWERUP POWERUP VSS 10f ; line to the bias block and the buffer
 
 .ends pudrix_pins

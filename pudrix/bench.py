@@ -38,10 +38,10 @@ def moved(text, vdd, temp):
 DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDD 0 pudrix"
 
 
-def top(title, header_text, code, range_high, lines, dut=DUT):
+def top(title, header_text, code, range_high, lines, dut=DUT, powered=True):
     """A deck of the whole IP in its harness, with static pins and the bench's own sources and control lines.
 
-    With range_high None the bench drives RANGEDRIVE itself."""
+    With range_high None the bench drives RANGEDRIVE itself, and with powered False PDDRIVE."""
     if code not in range(8):
         raise BenchError(f"trim code {code} is not 0 to 7")
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -54,7 +54,7 @@ def top(title, header_text, code, range_high, lines, dut=DUT):
         dut,
         "VDD VDD 0 {vdd}",
         *([] if range_high is None else [f"VRANGE RANGEDRIVE 0 {{{int(range_high)}*vdd}}"]),
-        "VPD PDDRIVE 0 0",
+        *(["VPD PDDRIVE 0 0"] if powered else []),
         *[f"VTRIM{bit} TRIMDRIVE{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)],
         *lines,
         ".end",

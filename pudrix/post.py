@@ -7,9 +7,8 @@ import numpy as np
 from pudrix import measure
 
 RIPPLE = 50e-3
-POWER_DOWN_WINDOW = 2e-6
-SLEEP_SETTLING = 1e-6
 TOLERANCE = 20e-3
+FIT_WINDOW = 1e-6
 
 
 def folder():
@@ -20,8 +19,13 @@ def folder():
 
 
 def function():
-    data = measure.read_wrdata(folder() / "function.txt", ["output", "input"])
+    data = measure.read_wrdata(folder() / "function.txt", ["output", "input", "outputs"])
     time, output, source = data["scale"], data["output"], data["input"]
+
+    # the fit window must lie in the settled filter
+    common = data["outputs"][time >= time[-1] - FIT_WINDOW] / 2
+    if np.max(np.abs(common - common[-1])) > TOLERANCE:
+        raise measure.MeasureError("the output common mode is still settling inside the fit window")
     gains = {}
     for frequency, periods in ((2e6, 2), (80e6, 80)):
         gains[frequency] = measure.tone(time, output, frequency, periods) / measure.tone(time, source, frequency, periods)
@@ -82,25 +86,7 @@ def biasloop():
     yield "pm_deg", margin
 
 
-def pd():
-    names = ["drive", "current", "node1", "node2", "node3", "outputs", "output"]
-    data = measure.read_wrdata(folder() / "pd.txt", names)
-    time, drive = data["scale"], data["drive"]
-    high = drive > drive.max() / 2
-    rises, falls = np.nonzero(~high[:-1] & high[1:])[0], np.nonzero(high[:-1] & ~high[1:])[0]
-    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
-        raise measure.MeasureError("PD does not rise once and then fall once")
-    asleep, awake = time[rises[0] + 1], time[falls[0] + 1]
-    window = (time >= awake - POWER_DOWN_WINDOW) & (time < awake)
-    if time[window][0] - asleep < SLEEP_SETTLING:
-        raise measure.MeasureError(f"PD is high for {(awake - asleep) * 1e6:.3g} us, too short for its current")
-    yield "pd_ua", -np.mean(data["current"][window]) * 1e6
-    settle = [measure.settling_time(time, data[name] / 2, awake, TOLERANCE) for name in names[2:6]]
-    settle.append(measure.settling_time(time, data["output"], awake, TOLERANCE))
-    yield "wake_us", max(settle) * 1e6
-
-
-BENCHES = {"function": function, "pd": pd, "psrr": psrr, "cell_cmloop": cell_cmloop, "integrator": integrator, "startup": startup, "biasloop": biasloop}
+BENCHES = {"function": function, "psrr": psrr, "cell_cmloop": cell_cmloop, "integrator": integrator, "startup": startup, "biasloop": biasloop}
 
 
 def main(arguments):

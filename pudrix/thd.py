@@ -7,27 +7,34 @@ PERIODS = 4
 
 
 def vce_lines(deck_text):
-    """Control lines that echo the largest and smallest collector-emitter voltage of every HBT in the deck."""
+    """Control lines that echo the largest, the smallest and the first collector-emitter voltage of every
+    HBT in the deck, the first being the operating point from which the transient starts."""
     texts = [deck_text, *netlist.read(bench.ROOT / "circuits/pudrix.spice", bench.environment("NETLIST"))]
     lines = []
     for index, (path, expression) in enumerate(netlist.collector_emitter(texts)):
-        lines += [f"let most{index} = vecmax({expression})", f"let least{index} = vecmin({expression})",
-                  f"echo vce {path} $&most{index} $&least{index}"]
+        lines += [f"let vce{index} = {expression}", f"let most{index} = vecmax(vce{index})",
+                  f"let least{index} = vecmin(vce{index})", f"let first{index} = vce{index}[0]",
+                  f"echo vce {path} $&most{index} $&least{index} $&first{index}"]
     return lines
 
 
 def vce_range(log):
-    """The largest and the smallest collector-emitter voltage over every HBT, with the smallest one's name."""
+    """The largest and the smallest collector-emitter voltage over every HBT, and the smallest at the
+    operating point, naming the devices that set the two smallest."""
     rows = [line.split() for line in log.splitlines() if line.startswith("vce ")]
     if not rows:
         raise bench.BenchError("the run printed no collector-emitter voltage")
     try:
+        if any(len(row) != 5 for row in rows):
+            raise ValueError
         largest = max(float(row[2]) for row in rows)
         lowest = min(rows, key=lambda row: float(row[3]))
-    except (IndexError, ValueError):
+        start = min(rows, key=lambda row: float(row[4]))
+    except ValueError:
         raise bench.BenchError("a collector-emitter line could not be read") from None
     print(f"lowest collector-emitter voltage: {lowest[1]}")
-    return largest, float(lowest[3])
+    print(f"lowest collector-emitter voltage at the operating point: {start[1]}")
+    return largest, float(lowest[3]), float(start[4])
 
 
 def tone_deck(header_text, code, amplitude, offset, tail, dut=bench.DUT):
@@ -46,9 +53,10 @@ def figures(offset):
     log = bench.run(deck, "thd")
     data = measure.read_wrdata(bench.folder() / "thd.txt", ["output"])
     yield "thd_dbc", measure.thd_dbc(data["scale"], data["output"], FREQUENCY, 5, PERIODS)
-    largest, lowest = vce_range(log)
+    largest, lowest, start = vce_range(log)
     yield "vce_max_v", largest
     yield "vce_min_v", lowest
+    yield "vce_dc_min_v", start
 
 
 if __name__ == "__main__":

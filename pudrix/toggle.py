@@ -29,7 +29,7 @@ def figures():
         for node in NODES:
             settle.append(measure.settling_time(time[window], data[node][window] / 2, start, TOLERANCE))
     yield "settle_us", max(settle) * 1e6
-    largest, lowest = thd.vce_range(log)
+    largest, lowest, _ = thd.vce_range(log)
     yield "vce_max_v", largest
     yield "vce_min_v", lowest
 

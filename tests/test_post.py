@@ -30,10 +30,17 @@ def test_function_gains(tmp_path, monkeypatch):
 
     # the supply ramp and start-up, which the gains must leave out
     output = np.where(time < 1.4e-6, 0.3 * output + 0.5 * time / 1.4e-6, output)
-    write(tmp_path / "function.txt", time, output, source)
+    common = 2 * 1.6 * (1 - np.exp(-time / 0.2e-6))
+    write(tmp_path / "function.txt", time, output, source, common)
     result = figures("function", tmp_path, monkeypatch)
     assert result["passband_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
     assert result["stopband_db"] == pytest.approx(20 * math.log10(0.9 / 0.03), abs=0.05)
+
+    # a common mode still 30 mV out at the start of the window voids the run
+    common = 2 * 1.6 * (1 - np.exp(-(time - 1.5e-6) / 0.2e-6) * 0.03 / 1.6 * (time >= 1.5e-6))
+    write(tmp_path / "function.txt", time, output, source, common)
+    with pytest.raises(MeasureError):
+        figures("function", tmp_path, monkeypatch)
 
 
 def test_psrr_takes_the_worse_range(tmp_path, monkeypatch):
@@ -53,34 +60,6 @@ def test_startup_settling(tmp_path, monkeypatch):
     result = figures("startup", tmp_path, monkeypatch)
     assert result["idd_ma"] == pytest.approx(6.5, rel=1e-3)
     assert result["settle_us"] == pytest.approx(math.log(1.6 / 20e-3), rel=0.02)
-
-
-def power_down_record(path, constants, drive_edges=((4e-6, 9e-6),)):
-    """A power-down run with PD high between each pair of edges and each node settling from 9 us."""
-    time = np.linspace(0, 16e-6, 1601)
-    drive = sum(np.where((time >= rise) & (time < fall), 3.3, 0.0) for rise, fall in drive_edges)
-    current = np.where(drive > 0, -7e-6, -6.5e-3)
-    current[(time >= 4e-6) & (time < 4.5e-6)] = -1e-3
-    waves = [final + step * np.exp(-np.maximum(time - 9e-6, 0) / tau) for final, step, tau in constants]
-    write(path, time, drive, current, *[2 * wave for wave in waves[:4]], waves[4])
-
-
-def test_power_down_current_and_wake(tmp_path, monkeypatch):
-    for slow, expected in ((2, 0.8e-6 * math.log(1.2 / 20e-3)), (4, 0.9e-6 * math.log(0.3 / 20e-3))):
-        constants = [(2.4, 0.5, 0.2e-6), (2.4, 0.6, 0.3e-6), (2.4, 0.4, 0.25e-6), (1.6, 1.0, 0.1e-6), (5e-3, 0.2, 0.3e-6)]
-        constants[slow] = (constants[slow][0], 1.2 if slow < 4 else 0.3, 0.8e-6 if slow < 4 else 0.9e-6)
-        power_down_record(tmp_path / "pd.txt", constants)
-        result = figures("pd", tmp_path, monkeypatch)
-        assert result["pd_ua"] == pytest.approx(7, rel=1e-3)
-        assert result["wake_us"] == pytest.approx(expected * 1e6, rel=0.03)
-
-
-def test_power_down_needs_one_pulse(tmp_path, monkeypatch):
-    constants = [(2.4, 0.5, 0.2e-6)] * 4 + [(0, 0.1, 0.2e-6)]
-    for edges in (((4e-6, 20e-6),), ((4e-6, 5e-6), (6e-6, 9e-6)), ((8.5e-6, 9e-6),)):
-        power_down_record(tmp_path / "pd.txt", constants, edges)
-        with pytest.raises(MeasureError):
-            figures("pd", tmp_path, monkeypatch)
 
 
 def test_missing_files_fail(tmp_path, monkeypatch):

@@ -94,4 +94,12 @@ Over six mismatch samples at typical, the model filter rejects 2 MHz ripple by 6
 
 ## Function bench past its time-out in CI
 
-In the first CI run with the model bench and the circuit faults, the function bench's 5 us transient of the whole IP took 29 minutes at tt and at slow_cold and did not finish at fast_hot within signoff's default 30 minutes, with eight simulations sharing the machine. The same deck at tt alone took 17 minutes. The bench now has an hour (`minutes = 60`), and the deck is unchanged. These are CI runs with the extracted transconductor.
+In the first CI run with the model bench and the circuit faults, the function bench's 5 us transient of the whole IP took 29 minutes at tt and at slow_cold and did not finish at fast_hot within signoff's default 30 minutes, with eight simulations sharing the machine. The same deck at tt alone took 17 minutes. The bench was first given an hour (`minutes = 60`). These are CI runs with the extracted transconductor. Decks of the bench run alone at tt outside signoff, each to 1.5 us, then showed where the time goes: saving only the four nodes that the post reads left the time at 342 s and cut the memory from 635 to 87 MB, a maximum step of 0.5 ns in place of 0.25 ns took it to 181 s, and leaving out the extracted cell's shorted dummy devices took it to 269 s. In the 5 us record the gains were settled to 0.001 dB once the window ended at 2.5 us. The deck now runs 2.5 us at 0.5 ns with four nodes saved, fits both tones over the last microsecond, and keeps the dummies, which belong to the drawn cell's matching. The hour was removed.
+
+## Integrator gain lost to a falling VCM at 125 C
+
+The first fix for the hot corners' headroom made the rail chain's current VREF over an rsil resistor, with the drop to VD in rsil too. The drops below VD then fell by a fifth at 125 C as planned, but VCM rose with them by 0.1 V towards VDD, so the PMOS loads lost as much of their drain-source voltage and the weakest integrator's DC gain fell from 56 to 36 at fast_hot (integrator bench, extracted transconductor). The chain's sense resistor is now half rppd and half rsil and the drop to VD is rsil, so the drop to VD rises by as much as the drops below it fall and VCM stays 0.92 V below VDD. The same bench then gave 58.0 at fast_hot.
+
+## Power-down current of 1 mA from the cells' loads
+
+The first power-down switched off both amplifier tails, both pass gates, the rail chain, the IE1 mirror and the two bias lines, and pulled the buffer's outputs to VSS, but left the rail followers' resistors on VDD. VD, VB and VCM rose to VDD. VCM on each cell's common-mode pair kept that pair conducting, so the load gates sat 0.45 V below VDD and the loads fed node 3, whose buffer followers passed the current on into the output pull-downs. The pd bench gave 1062 uA at tt (extracted transconductor). Each follower's resistor now has a PMOS switch to VDD and VD, VB and VCM are pulled to VSS, which turns the common-mode pairs off and lets the load gates rise to VDD. The same bench then gave 1.72 uA.

@@ -350,3 +350,87 @@ def cubic_term(x, y):
     if g1 == 0:
         raise MeasureError("the transfer curve has no linear term")
     return float(g1), float(g3 / g1)
+
+
+
+def offset(x, y):
+    """y at x = 0 of a transfer curve swept through zero, interpolated between its neighbouring points."""
+    x, y = _xy(x, y, "x", "y", False)
+    if not x[0] <= 0 <= x[-1]:
+        raise MeasureError(f"the sweep {x[0]:g}..{x[-1]:g} does not pass through zero")
+    return float(np.interp(0.0, x, y))
+
+RATIONAL_ITERATIONS = 30
+RATIONAL_FLOOR = 0.01
+
+
+def _polynomial(coefficients, s):
+    return sum(coefficient * s ** power for power, coefficient in enumerate(coefficients))
+
+
+def rational_response(freq, numerator, denominator, reference):
+    """A rational function of s / (2 pi reference), its coefficients from the constant up, at each frequency."""
+    f = _arr(freq, "freq")
+    s = 1j * f / _num(reference, "reference")
+    return _polynomial(_arr(numerator, "numerator"), s) / _polynomial(_arr(denominator, "denominator"), s)
+
+
+def _stable(denominator):
+    """The denominator with its right half-plane roots reflected into the left half-plane, constant term 1."""
+    roots = np.roots(denominator[::-1])
+    if np.any(roots == 0):
+        raise MeasureError("the fitted denominator has a root at zero")
+    roots = np.where(roots.real > 0, -roots.conj(), roots)
+    stable = np.real(np.poly(roots))[::-1]
+    return stable / stable[0]
+
+
+def rational_fit(freq, response, order, low, high, reference):
+    """(numerator, denominator) of a real rational function of s / (2 pi reference), both of the given order and the
+    denominator's constant 1, fitted to a complex response from low to high by Sanathanan-Koerner iterations.
+
+    Every point is weighed by its own magnitude, floored at 1 % of the largest, so the fit is relative. Roots of the
+    denominator in the right half-plane are reflected into the left, and the numerator is fitted again to the stable
+    denominator."""
+    f, h = _xy(freq, response, "freq", "response", True, positive_x=True)
+    if not np.iscomplexobj(h):
+        raise MeasureError("a rational fit needs a complex response")
+    if isinstance(order, (bool, np.bool_)) or not isinstance(order, (int, np.integer)) or order < 1:
+        raise MeasureError(f"order must be a positive integer, got {order!r}")
+    low, high, reference = _num(low, "low"), _num(high, "high"), _num(reference, "reference")
+    if not f[0] <= low < high <= f[-1] or reference <= 0:
+        raise MeasureError(f"{low:g} to {high:g} Hz is not a band inside the sweep {f[0]:g}..{f[-1]:g}")
+    band = (f >= low) & (f <= high)
+    if np.count_nonzero(band) < 2 * order + 2:
+        raise MeasureError(f"{np.count_nonzero(band)} points from {low:g} to {high:g} Hz are too few for order {order}")
+    h = h[band]
+    if not np.any(h):
+        raise MeasureError("the response is zero over the band")
+    s = 1j * f[band] / reference
+    weight = 1 / (np.abs(h) + RATIONAL_FLOOR * np.max(np.abs(h)))
+    powers = np.column_stack([s ** power for power in range(order + 1)])
+
+    def solve(matrix, target):
+        stacked = np.vstack([matrix.real, matrix.imag])
+        return np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
+
+    denominator = np.concatenate([[1.0], np.zeros(order)])
+    for _ in range(RATIONAL_ITERATIONS):
+        scale = weight / np.abs(_polynomial(denominator, s))
+        found = solve(np.column_stack([powers, -h[:, None] * powers[:, 1:]]) * scale[:, None], h * scale)
+        denominator = _stable(np.concatenate([[1.0], found[order + 1:]]))
+    numerator = solve(powers * (weight / _polynomial(denominator, s))[:, None], h * weight)
+    if not np.all(np.isfinite(numerator)) or not np.all(np.isfinite(denominator)):
+        raise MeasureError("the rational fit did not converge")
+    return numerator, denominator
+
+
+def rational_error(freq, response, numerator, denominator, low, high, reference):
+    """The largest error of a rational fit from low to high, relative to the response floored as the fit weighs it."""
+    f, h = _xy(freq, response, "freq", "response", True, positive_x=True)
+    band = (f >= _num(low, "low")) & (f <= _num(high, "high"))
+    if not np.any(band):
+        raise MeasureError(f"no point of the sweep lies from {low:g} to {high:g} Hz")
+    fitted = rational_response(f[band], numerator, denominator, reference)
+    floor = RATIONAL_FLOOR * np.max(np.abs(h[band]))
+    return float(np.max(np.abs(fitted - h[band]) / (np.abs(h[band]) + floor)))

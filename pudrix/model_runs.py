@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from pudrix import crossings, model, model_page, model_ripple, model_thd, thd
+from pudrix import crossings, measure, model, model_page, model_ripple, model_thd, thd
 from pudrix.bench import ROOT
 
 CONFIGURATION = "pudrix/model.toml"
@@ -15,13 +15,47 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 PRINTED = re.compile(rf"(\w+) = ({crossings.NUMBER})")
 THD_ROWS = [(f"model_{mvpp}mvpp_dbc", mvpp, "model") for mvpp in model_thd.AMPLITUDES_MVPP]
 THD_ROWS.append((f"transistor_{model_thd.TRANSISTOR_MVPP}mvpp_dbc", model_thd.TRANSISTOR_MVPP, "transistor"))
-RIPPLE_ROWS = [
-    ("model_ripple_{}_db", "Worst harmonic, model, transient"),
-    ("model_ac_ripple_{}_db", "Worst harmonic, model, AC"),
-    ("model_2mhz_{}_db", "2 MHz, model, AC"),
-    ("blocks_2mhz_{}_db", "2 MHz, model with the cells' supply term at zero, AC"),
-    ("transistor_rejection_{}_db", "2 MHz, transistors, AC"),
+AGREEMENT_DB = 3
+RIPPLE_TABLES = {
+    "comparison": [("transistor_rejection_20_db", "Transistors, 20 MHz range"), ("model_2mhz_20_db", "Model, 20 MHz range"),
+                   ("gap_20", "Model minus transistors"), ("transistor_rejection_10_db", "Transistors, 10 MHz range"),
+                   ("model_2mhz_10_db", "Model, 10 MHz range"), ("gap_10", "Model minus transistors"),
+                   ("transistor_offset_mv", "Output offset, transistors"), ("model_offset_mv", "Output offset, model"),
+                   ("fit_error_pct", "Largest error of a fourth-order fit"),
+                   ("common_fit_pct", "Largest error of a first-order fit")],
+    "sources": [("psrr_rejection_20_db", "psrr bench's deck, 20 MHz range"),
+                ("psrr_rejection_10_db", "psrr bench's deck, 10 MHz range"),
+                ("bias1held_2mhz_20_db", "Transistors, BIAS1 held"),
+                ("commonheld_2mhz_20_db", "Transistors, ladder common mode at VCM"),
+                ("nogain_2mhz_20_db", "Model without gain modulation"),
+                ("blocks_2mhz_20_db", "Model without the cells' supply terms")],
+    "spectrum": [("model_ripple_20_db", "Worst harmonic, transient, 20 MHz range"),
+                 ("model_ripple_10_db", "Worst harmonic, transient, 10 MHz range"),
+                 ("model_ac_ripple_20_db", "Worst harmonic, AC, 20 MHz range"),
+                 ("model_ac_ripple_10_db", "Worst harmonic, AC, 10 MHz range")],
+}
+SOURCE_SENTENCES = [
+    ("commonheld_2mhz_20_db", "transistor_rejection_20_db", "Tying the ladder's common mode to VCM in the transistor filter"),
+    ("bias1held_2mhz_20_db", "transistor_rejection_20_db", "Holding BIAS1 in the transistor filter"),
+    ("nogain_2mhz_20_db", "model_2mhz_20_db", "Removing the gain modulation from the model"),
+    ("blocks_2mhz_20_db", "model_2mhz_20_db", "Removing all of the cells' supply terms from the model"),
 ]
+
+# columns without a worst of the samples, the gaps being worked out here from the samples' own figures
+GAPS = {"gap_20", "gap_10"}
+RIPPLE_PLAIN = {*GAPS, "transistor_offset_mv", "model_offset_mv", "fit_error_pct", "common_fit_pct"}
+RIPPLE_FORMATS = {name: (lambda figures, name=name: f"{figures[name]:.1f} dB")
+                  for table in RIPPLE_TABLES.values() for name, _ in table}
+RIPPLE_FORMATS |= {
+    "transistor_offset_mv": lambda figures: f"{figures['transistor_offset_mv']:.2f} mV",
+    "model_offset_mv": lambda figures: f"{figures['model_offset_mv']:.2f} mV",
+    "fit_error_pct": lambda figures: f"{figures['fit_error_pct']:.1f} %",
+    "common_fit_pct": lambda figures: f"{figures['common_fit_pct']:.1f} %",
+    "gap_20": lambda figures: f"{figures['gap_20']:+.1f} dB",
+    "gap_10": lambda figures: f"{figures['gap_10']:+.1f} dB",
+    "model_ripple_20_db": lambda figures: f"{figures['model_ripple_20_db']:.1f} dB at {figures['model_ripple_20_mhz']:.2f} MHz",
+    "model_ripple_10_db": lambda figures: f"{figures['model_ripple_10_db']:.1f} dB at {figures['model_ripple_10_mhz']:.2f} MHz",
+}
 
 
 class RecordError(RuntimeError):
@@ -94,7 +128,8 @@ def thd_section(results, command):
         "The model filter is the filter's own top level with each of its six transconductors replaced by the "
         "behavioural model, and with the capacitor, buffer, bias and pin blocks from their schematics. At each corner "
         f"the model was fitted to one extracted pudrix_gm on the bias block at code {model.CODE}, as the model bench "
-        "fits it, and its only nonlinearity is the cubic term of that fit. A differential tone of "
+        "fits it, and its only nonlinearity is the third-order term of that fit, taken as x / sqrt(1 + 2 |a3| x^2), "
+        "which has that term and saturates instead of turning back at large inputs. A differential tone of "
         f"{thd.FREQUENCY / 1e6:g} MHz, a fifth of the cutoff, drove the filter in the 20 MHz range at code {model.CODE} "
         "at every corner, not at the corner's trimmed code. THD is the root sum square of harmonics 2 to 5 of the "
         f"differential output against its fundamental, fitted over the last {thd.PERIODS} periods. The transistor row is "
@@ -127,9 +162,9 @@ def sample(folder):
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise RecordError(f"{error.strerror}: {error.filename}") from None
-    figures = dict(found.groups() for line in log.splitlines() if (found := PRINTED.fullmatch(line)))
-    wanted = [pattern.format(label) for pattern, _ in RIPPLE_ROWS for label in ("20", "10")]
-    wanted += [f"cell{cell}_gsupply_ns" for cell in model_ripple.CELLS]
+    figures = {found[1]: float(found[2]) for line in log.splitlines() if (found := PRINTED.fullmatch(line))}
+    wanted = [name for table in RIPPLE_TABLES.values() for name, _ in table if name not in GAPS]
+    wanted += [f"cell{cell}_gain_2mhz_pct" for cell in model_ripple.CELLS]
     if missing := [name for name in wanted if name not in figures]:
         raise RecordError(f"the bench printed no {', '.join(missing)}, see {folder / 'command.log'}")
     if not rows or list(rows[0]) != model_ripple.COLUMNS:
@@ -137,12 +172,46 @@ def sample(folder):
     return figures, rows
 
 
+def largest_gap(first, second):
+    """(sample, first minus second) where the two differ most, over samples that both hold."""
+    if not first or first.keys() != second.keys():
+        raise RecordError(f"samples {sorted(first)} and {sorted(second)} do not pair up")
+    gaps = {index: float(first[index]) - float(second[index]) for index in first}
+    index = max(gaps, key=lambda key: abs(gaps[key]))
+    return index, gaps[index]
+
+
+def difference_range(found, first, second):
+    """(least, greatest) of one figure minus another over the samples."""
+    if not found:
+        raise RecordError("no sample printed its figures")
+    differences = [float(figures[first]) - float(figures[second]) for figures in found.values()]
+    return min(differences), max(differences)
+
+
+def ripple_table(columns, found, failed):
+    """One table of the ripple section, a row for each sample and a row for the worst of them."""
+    lines = ["| Sample | " + " | ".join(heading for _, heading in columns) + " |", "|---" * (len(columns) + 1) + "|"]
+    for index in sorted(found.keys() | failed.keys()):
+        cells = [failed[index]] * len(columns) if index in failed else [RIPPLE_FORMATS[name](found[index])
+                                                                       for name, _ in columns]
+        lines.append(f"| {index} | " + " | ".join(cells) + " |")
+    cells = []
+    for name, _ in columns:
+        if name in RIPPLE_PLAIN:
+            cells.append("")
+        elif failed:
+            cells.append(failed[min(failed)])
+        else:
+            cells.append(f"{measure.worst({index: figures[name] for index, figures in found.items()})[1]:.1f} dB")
+    return [*lines, "| Worst | " + " | ".join(cells) + " |"]
+
+
 def ripple_section(result, samples, command, folder):
     """The page's ripple section, its failures, and the rows of ripple.csv."""
-    notes, rows, found, failed, names = [], [], {}, {}, cell_names()
-    worst, reason = summary(result, "model_ripple mismatch")
-    if reason:
-        notes.append(f"the samples together: {reason}")
+    notes, rows, found, failed = [], [], {}, {}
+    if failure := crossings.read_output(result, ["model_ripple"]).failure:
+        notes.append(f"the samples together: {failure}")
     for index in range(1, samples + 1):
         try:
             found[index], table = sample(folder / f"tt_sample_{index}")
@@ -151,67 +220,104 @@ def ripple_section(result, samples, command, folder):
             failed[index] = f"failed ({len(notes)})"
             continue
         rows += [[*row.values(), index] for row in table]
-
-    def entries(name, unit, place=None):
-        for index in range(1, samples + 1):
-            if index in failed:
-                yield failed[index]
-            else:
-                yield f"{float(found[index][name]):.1f} {unit}" + (f" at {float(found[index][place]):.2f} MHz" if place else "")
-
-    heads = " | ".join(f"Sample {index}" for index in range(1, samples + 1))
-    table = [f"| Rejection | Range | {heads} | Worst of the samples |", "|---" * (samples + 3) + "|"]
-    for pattern, words in RIPPLE_ROWS:
         for label in ("20", "10"):
-            name = pattern.format(label)
-            place = f"model_ripple_{label}_mhz" if "transient" in words else None
-            if worst is None:
-                least = "failed (1)"
-            elif name in worst and (spread := crossings.spread(worst[name])):
-                least = f"{float(spread[0]):.1f} dB"
-            else:
-                notes.append(f"the samples together: signoff printed {worst.get(name, 'nothing')} for {name}")
-                least = f"failed ({len(notes)})"
-            table.append(f"| {words} | {label} MHz | " + " | ".join(entries(name, "dB", place)) + f" | {least} |")
-    supplies = [f"| Cell | {heads} |", "|---" * (samples + 1) + "|"]
-    supplies += [f"| {cell} | " + " | ".join(entries(f"cell{index}_gsupply_ns", "nS")) + " |"
-                 for index, cell in zip(model_ripple.CELLS, names)]
+            found[index][f"gap_{label}"] = (found[index][f"model_2mhz_{label}_db"]
+                                            - found[index][f"transistor_rejection_{label}_db"])
+
+    tables = {heading: ripple_table(columns, found, failed) for heading, columns in RIPPLE_TABLES.items()}
+    agreement, sources = [], []
+    if found:
+        for label in ("20", "10"):
+            gaps = {index: figures[f"gap_{label}"] for index, figures in found.items()}
+            within = sum(abs(gap) <= AGREEMENT_DB for gap in gaps.values())
+            index, gap = largest_gap(gaps, {index: 0.0 for index in gaps})
+            agreement.append(f"In the {label} MHz range the model is within {AGREEMENT_DB:g} dB of the transistors in "
+                             f"{within} of {len(gaps)} samples, and furthest from them in sample {index} ({gap:+.1f} dB).")
+        beyond = [f"sample {index} in the {label} MHz range ({figures[f'transistor_rejection_{label}_db']:.1f} dB on "
+                  "transistors)" for index, figures in sorted(found.items()) for label in ("20", "10")
+                  if abs(figures[f"gap_{label}"]) > AGREEMENT_DB]
+        if beyond:
+            agreement.append(f"Beyond {AGREEMENT_DB:g} dB are {', '.join(beyond)}. Where the cells' couplings nearly "
+                             "cancel, the model's remaining error decides. Its largest known part is the BIAS1 ripple, "
+                             "which differs between the filter and the characterisation deck because the drains of the "
+                             "IE1 sinks follow the input common mode, held at VCM in that deck (Design failures, BIAS1 "
+                             "ripple that follows the cells' input common mode).")
+        index, offset = largest_gap({index: figures["model_offset_mv"] for index, figures in found.items()},
+                                    {index: figures["transistor_offset_mv"] for index, figures in found.items()})
+        agreement.append(f"The output offsets of model and transistors differ by {abs(offset):.2f} mV at most "
+                         f"(sample {index}), so the model carries the part's DC imbalance.")
+        modulations = [figures[f"cell{cell}_gain_2mhz_pct"] for figures in found.values() for cell in model_ripple.CELLS]
+        agreement.append(f"The gain modulation at 2 MHz lies between {min(modulations):.2f} and {max(modulations):.2f} % "
+                         f"per volt of supply in all {len(modulations)} cells, since it comes from the bias lines that "
+                         "the cells share.")
+        for first, second, words in SOURCE_SENTENCES:
+            least, greatest = difference_range(found, first, second)
+            sources.append(f"{words} moves the rejection at 2 MHz by {least:+.1f} to {greatest:+.1f} dB.")
+
+    names = ", ".join(cell_names())
     tones = model_ripple.spectrum()
     text = [
         "## Supply ripple",
         "",
-        "The model filter is that of the section above with each of its six transconductors on a model card of its own. "
-        f"It ran at tt over {samples} mismatch samples, seeds 1 to {samples}, in which signoff drew the kit's mismatch "
-        "in every deck. In each sample six extracted pudrix_gm were characterised in one deck on one bias block, each "
-        f"with its own outputs held, and the filter's cells {', '.join(names)} took their cards in that order. The "
-        "capacitor, buffer, bias and pin blocks of the model filter are their schematics, with the sample's mismatch. "
-        "A model cell's only path from VDD to its differential output is its supply term, the differential output "
-        "current per volt of VDD at the lowest frequency of the characterisation sweep.",
+        "The model filter and the transistor filter are compared on the same part. In each sample three decks share "
+        "one netlist, the psrr bench's deck with the filter's transconductors moved after its other blocks. The first "
+        "is the transistor filter. In the second the six transconductors are opened, each with its inputs on ideal "
+        "sources around VCM, its outputs held at VCM and its BIAS2 pin behind a current probe, and the ladder's nodes "
+        "are held at VCM. The third is the model filter, in which the six transconductors are behavioural models and "
+        "the capacitor, buffer, bias and pin blocks are their schematics. The kit draws mismatch in the order of the "
+        "expanded netlist, so the other blocks draw the same values in all three decks and the transconductors the "
+        "same values in the first two. The bench stops if the buffer's first follower has a different drawn emitter "
+        "area in any deck of a sample.",
+        "",
+        f"Each transconductor ({names}, in that order) is characterised at code {model.CODE} with the sweeps of the "
+        "model bench and more. The model takes from them the output offset current, the differential supply coupling, "
+        "the gain's modulation by the supply (from supply sweeps with the inputs "
+        f"{2000 * model.SUPPLY_DRIVES['supply_plus']:g} mV apart either way), the differential output current from the "
+        "input and output common modes, the common-mode supply current, and the supply current into the BIAS2 gates. "
+        f"Each of these is fitted from {model.SUPPLY_BAND[0] / 1e3:g} kHz to {model.SUPPLY_BAND[1] / 1e6:g} MHz as a "
+        f"ratio of polynomials of order {model.SUPPLY_ORDER}. The common-mode admittance (fitted up to "
+        f"{model.COMMON_BAND[1] / 1e6:g} MHz) and the BIAS2 gate load are first-order passive fits. The fit error "
+        "columns give the largest error of any fit of each kind in the sample, relative to the response floored at "
+        "1 % of its largest value in the band.",
         "",
         f"VDD carries a buck converter's ripple drawn by NumPy's default_rng with the seed {model_ripple.SPECTRUM_SEED}, "
         f"a fundamental of {tones[0][0] / 1e3:.3f} kHz and its harmonics up to {tones[-1][0] / 1e6:.2f} MHz, "
         f"{len(tones)} tones in all, of {model_ripple.RIPPLE * 1e3:g} mV/k at harmonic k and with random phases. The "
         f"transient ran {model_ripple.SETTLING_PERIODS + model_ripple.MEASURED_PERIODS} periods of the fundamental, "
         "and each harmonic's rejection, its supply ripple over its differential output ripple, was fitted over the "
-        f"last {model_ripple.MEASURED_PERIODS}. The same harmonics also ran as an AC analysis, and the 2 MHz rows "
-        "are an AC point as the psrr bench runs it. The transistor rows are the "
-        "psrr bench's deck run in the same sample with the extracted pudrix_gm in all six positions. Its mismatch "
-        "draws differ from those of the characterisation deck, since each netlist draws for its own devices, so the "
-        "model and transistor rows are two different parts under the same seed. The worst column is the least "
-        "rejection over the samples as signoff summarised them.",
+        f"last {model_ripple.MEASURED_PERIODS}. The same harmonics also ran as an AC analysis. The AC analyses run in "
+        "a deck of their own with VDD at its DC value and an AC drive of 50 mV, as in the psrr bench, and the 2 MHz "
+        "figures are such AC points. The worst row is the least rejection over the samples.",
         "",
-        f"The section was written by `{command}`, in one signoff command.",
+        f"The section was written by `{command}`, in one signoff command over seeds 1 to {samples}.",
         "",
         *runs_table([result]),
         "",
         " ".join(filter(None, [crossings.netlist_sentence([result], ["model_ripple"]),
-                               "Every figure below comes from the model except the transistor rows."])),
+                               "The extracted pudrix_gm is in every transistor filter and was characterised for "
+                               "every model."])),
         "",
-        *table,
+        "### Model against transistors",
         "",
-        "The supply term of each model cell is below.",
+        *tables["comparison"],
         "",
-        *supplies,
+        *agreement,
+        "",
+        "### Where the ripple comes from",
+        "",
+        "These runs are in the 20 MHz range except the psrr bench's own deck. BIAS1 is held by an ideal 1 uF "
+        f"capacitor, and the ladder's common mode is tied to VCM by {model_ripple.COMMON_HOLD * 1e3:g} mS from each "
+        "node, driven by its pair's common mode so that the differential signal is left alone. Both holds belong to "
+        "the diagnosis and not to the design. The psrr bench's own deck puts the transconductors first, so under the "
+        "same seed it draws another part, the part that the psrr bench in CI samples.",
+        "",
+        *tables["sources"],
+        "",
+        *sources,
+        "",
+        "### Buck ripple spectrum on the model",
+        "",
+        *tables["spectrum"],
         "",
         f"The AC sweep of the model filter's rejection from 100 kHz to 100 MHz in both ranges, each harmonic of the "
         f"transient and the transistor points are in `{TABLES / 'ripple.csv'}` for the plots.",
@@ -252,7 +358,7 @@ def main():
     targets = parser.add_subparsers(dest="target", required=True)
     distortion = targets.add_parser("thd", help=f"THD against amplitude at {', '.join(CORNERS)}")
     ripple = targets.add_parser("ripple", help="rejection of a buck ripple on VDD over mismatch samples")
-    ripple.add_argument("--samples", type=int, default=6)
+    ripple.add_argument("--samples", type=int, default=20)
     for one in (distortion, ripple):
         one.add_argument("--jobs", type=int, default=2, help="simulations at once")
     arguments = parser.parse_args()

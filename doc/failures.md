@@ -90,7 +90,27 @@ The first `make trim-hold` run chose code 4 at all five process corners, and the
 
 ## Behavioural model optimistic on supply ripple
 
-Over six mismatch samples at typical, the model filter rejects 2 MHz ripple by 64.2 dB at worst, against 53.6 dB for the transistor filter in the psrr deck (model_ripple bench, both on the extracted transconductor). The model's only supply path is each cell's supply term, fitted at low frequency to the mismatched cell, and the ripple in most samples comes through the transistor blocks around the cells. The transistors also turn the ripple on the bias lines into a differential signal through the gain of cells that carry the mismatch's DC imbalance, which the model leaves out. No fix was kept. The model's ripple runs are recorded as optimistic, and the psrr bench remains the figure that counts.
+Over six mismatch samples at typical, the model filter rejects 2 MHz ripple by 64.2 dB at worst, against 53.6 dB for the transistor filter in the psrr deck (model_ripple bench, both on the extracted transconductor). The model's only supply path is each cell's supply term, fitted at low frequency to the mismatched cell, and the ripple in most samples comes through the transistor blocks around the cells. The transistors also turn the ripple on the bias lines into a differential signal through the gain of cells that carry the mismatch's DC imbalance, which the model leaves out. No fix was kept then. The five entries that follow rework the model's supply coupling and compare the two filters on the same part, and the psrr bench remains the figure that counts.
+
+## Model supply term taken at one frequency
+
+The model's supply term was each cell's differential output current per volt of VDD at 100 kHz, the lowest point of the characterisation sweep. Characterised in the filter's own netlist at tt with seed 5, the six cells coupled 10 to 136 nS at 100 kHz but 71 to 1101 nS at 2 MHz, because the bias loops stop correcting the ripple on their lines near 1 MHz. The supply also modulated every cell's gain by 7.4 % per volt at 2 MHz, which turns the DC imbalance of a mismatched ladder into ripple. Each cell's coupling and gain modulation are now fitted from 100 kHz to 50 MHz as ratios of fourth-order polynomials, and the model carries the cell's offset current, so the model filter has the part's DC imbalance. These figures come from the characterisation deck of the model_ripple bench, run by hand at tt with seed 5 on the extracted transconductor.
+
+## Model and transistor ripple from two different parts
+
+The model's cells were characterised in a deck of their own and the transistor filter was the psrr bench's deck. The kit draws each instance's mismatch in the order of the expanded netlist, so under one seed the two rows of a sample came from different parts. A deck of three npn13G2 instances showed the draws following the instance order, nested or not, and skipping ideal elements. Every deck of the model_ripple bench now puts the transconductors after the filter's other blocks, the cells are characterised in the psrr deck with the transconductors opened, and the bench stops unless the buffer's first follower has the same drawn emitter area in every deck of a sample. With the new order, seed 5 draws a part that rejects 71.1 dB in the 20 MHz range, against 54.1 dB for the part of the psrr bench's own order, and the model filter's output offset came within 0.06 mV of the transistors' 4.04 mV (model_ripple bench run by hand at tt, extracted transconductor).
+
+## Ladder common mode held at VCM in the model
+
+The model held each output's common mode to VCM with 1 mS. In the transistor filter the ladder nodes ripple by 74 mV at 2 MHz where VCM ripples by 51 mV, because each cell's loads push 2.9 uA of common-mode current per 50 mV of supply into a common-mode output admittance of only 90 to 160 uS. The buffer and the cells turn that common mode into a differential signal through their mismatch. With the ladder's common mode tied to VCM by 5 mS from each node, the same part rejects 81.6 dB instead of 67.5 dB. The model now has the cell's common-mode admittance, its common-mode supply current and its differential current from the input and output common modes. The figures are from seed 1 at tt, in hand runs of the model_ripple bench's decks, and the tied case is a row of its record in [Behavioural model](model.md).
+
+## BIAS2 ripple on an unloaded line
+
+With the common mode modelled, the model filter of seed 1 rejected 60.6 dB at 2 MHz against 67.5 dB for the transistors. Its ladder ripple matched the transistors' within 2 uV at node 3, but BIAS2 rippled by 1.2 mV against 2.7 mV in the transistor filter, where the cells' sinks couple ripple onto the line through their gates. The buffer's sinks turn BIAS2 ripple into a differential output. The model now takes BIAS2 as a port, with each cell's gate load and the supply current that it draws through it, and the same part comes to 67.6 dB. These are hand runs of the model_ripple bench's decks at tt with seed 1, on the extracted transconductor.
+
+## BIAS1 ripple that follows the cells' input common mode
+
+At tt with seed 2 the model filter rejects 75.0 dB in the 10 MHz range against 68.6 dB for the transistors, though every cell's output current at 2 MHz, predicted at the transistor filter's own node voltages, lies within 1 to 3 nA of its actual 3 to 36 nA. BIAS1 ripples by 1.25 mV in the characterisation deck and by 1.46 mV in the transistor filter, because the drains of the IE1 sinks follow the input common mode, which the characterisation deck holds at VCM and which ripples 20 mV apart from it on the ladder. In a part whose cells' couplings nearly cancel, those 15 % decide the result. No fix was kept. It needs BIAS1 as a model port, with each cell's coupling onto the line from its input common mode. These are hand runs of the model_ripple bench's decks at tt with seed 2, on the extracted transconductor.
 
 ## Function bench past its time-out in CI
 

@@ -90,7 +90,7 @@ The first `make trim-hold` run chose code 4 at all five process corners, and the
 
 ## Behavioural model optimistic on supply ripple
 
-Over six mismatch samples at typical, the model filter rejects 2 MHz ripple by 64.2 dB at worst, against 53.6 dB for the transistor filter in the psrr deck (model_ripple bench, both on the extracted transconductor). The model's only supply path is each cell's supply term, fitted at low frequency to the mismatched cell, and the ripple in most samples comes through the transistor blocks around the cells. The transistors also turn the ripple on the bias lines into a differential signal through the gain of cells that carry the mismatch's DC imbalance, which the model leaves out. No fix was kept then. The five entries that follow rework the model's supply coupling and compare the two filters on the same part, and the psrr bench remains the figure that counts.
+Over six mismatch samples at typical, the model filter rejects 2 MHz ripple by 64.2 dB at worst, against 53.6 dB for the transistor filter in the psrr deck (model_ripple bench, both on the extracted transconductor). The model's only supply path is each cell's supply term, fitted at low frequency to the mismatched cell, and the ripple in most samples comes through the transistor blocks around the cells. The transistors also turn the ripple on the bias lines into a differential signal through the gain of cells that carry the mismatch's DC imbalance, which the model leaves out. No fix was kept then. The six entries after this one rework the model's supply coupling and compare the two filters on the same part, and the psrr bench remains the figure that counts.
 
 ## Model supply term taken at one frequency
 
@@ -106,7 +106,11 @@ The model held each output's common mode to VCM with 1 mS. In the transistor fil
 
 ## BIAS2 ripple on an unloaded line
 
-With the common mode modelled, the model filter of seed 1 rejected 60.6 dB at 2 MHz against 67.5 dB for the transistors. Its ladder ripple matched the transistors' within 2 uV at node 3, but BIAS2 rippled by 1.2 mV against 2.7 mV in the transistor filter, where the cells' sinks couple ripple onto the line through their gates. The buffer's sinks turn BIAS2 ripple into a differential output. The model now takes BIAS2 as a port, with each cell's gate load and the supply current that it draws through it, and the same part comes to 67.6 dB. These are hand runs of the model_ripple bench's decks at tt with seed 1, on the extracted transconductor.
+With the common mode modelled, the model filter of seed 1 rejected 60.6 dB at 2 MHz against 67.5 dB for the transistors. Its ladder ripple matched the transistors' within 2 uV at node 3, but BIAS2 rippled by 1.2 mV against 2.7 mV in the transistor filter, where the cells' sinks couple ripple onto the line through their gates. The buffer's sinks turn BIAS2 ripple into a differential output. The model now takes BIAS2 as a port, with each cell's gate load and the supply current that it draws through it, and the same part then agreed with the transistors within 0.2 dB. These are hand runs of the model_ripple bench's decks at tt with seed 1, on the extracted transconductor.
+
+## False operating point of the model filter
+
+In the first run of the reworked model_ripple bench over 20 samples at tt, sample 9 stopped in the transient of the 10 MHz range with a time step too small. The model filter's operating point had node 1 at 0.54 and 4.25 V, because the model's transfer gm (x + a3 x^3) turns back beyond 2.4 V for the fitted a3 of -0.057 per square volt, and the ladder found a solution out there. The third-order term is now taken as x / sqrt(1 + 2 |a3| x^2), which keeps the cubic term and saturates instead of turning back, and the same sample then ran.
 
 ## BIAS1 ripple that follows the cells' input common mode
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pudrix import cmloop
+from pudrix import bench, cmloop
 from pudrix.measure import MeasureError
 
 FREQUENCY = np.logspace(3, 9, 121)
@@ -66,3 +66,39 @@ def test_a_deck_drives_each_node_alone():
     lines = cmloop.control("deck")
     alters = [line for line in lines if line.startswith("alter")]
     assert alters == [f"alter @VTEST{other}[acmag] = {int(other == node)}" for node in (1, 2, 3) for other in (1, 2, 3)]
+
+
+def failing_first(tmp_path, failures, message=cmloop.FAILED_POINT):
+    """A stand-in for ngspice whose operating point fails in the first decks of each name."""
+    healthy = fake_run(tmp_path, {})
+    tries = {}
+
+    def run(deck, name):
+        tries[name] = tries.get(name, 0) + 1
+        if tries[name] <= failures:
+            (tmp_path / f"{name}.log").write_text(f"Error: The {message}.\n")
+            raise bench.BenchError("ngspice failed")
+        return healthy(deck, name)
+    return run, tries
+
+
+def test_a_failed_operating_point_is_tried_with_the_next_setting(tmp_path, command_bench, capsys):
+    run, tries = failing_first(tmp_path, 2)
+    command_bench(run)
+    assert dict(cmloop.figures())["pm_deg"] == pytest.approx(expected_margin(1e8), abs=1)
+    assert set(tries.values()) == {3}
+    assert "operating point with .options rshunt=1e9" in capsys.readouterr().out
+
+
+def test_no_operating_point_with_any_setting_fails(tmp_path, command_bench):
+    command_bench(failing_first(tmp_path, len(cmloop.SETTINGS))[0])
+    with pytest.raises(bench.BenchError):
+        dict(cmloop.figures())
+
+
+def test_another_failure_is_not_tried_again(tmp_path, command_bench):
+    run, tries = failing_first(tmp_path, 1, "timestep too small")
+    command_bench(run)
+    with pytest.raises(bench.BenchError):
+        dict(cmloop.figures())
+    assert sum(tries.values()) == 1

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second
-reading of the plan and the specification added four cases (DR8 to DR11). The first cut was then
-reviewed again, which added the cases of the last section. Each case below was
+reading of the plan and the specification added four cases (DR8 to DR11). The first cut, the
+signed-off filter and the plan of the automatic tuning were each reviewed again, which added the
+cases of the later sections. Each case below was
 worked by hand on the plan's numbers. The table gives the fix taken in the circuits and the bench
 or run that now covers it. Figures quoted under status come from schematic runs of
 ``signoff sim signoff/pudrix.toml BENCH --corner CORNER``.
@@ -218,3 +219,169 @@ schematic before the off-bank change. The figures of DR14 come from an operating
 the whole IP at code 4 and from the range_toggle bench on the extracted cell at ss, 125 C and
 3.0 V. The crossings of DR16 and R1 are those of the crossings document, on the extracted cell,
 and the mismatch spread of DR17 is in the same document.
+
+Review of the signed-off filter
+-------------------------------
+
+The signed-off filter was run apart from its own benches, on the held-out AC, noise and
+operating-point deck of the whole IP with the extracted cell at fast_hot and at the seven crossings,
+and its waveforms and netlists were read. Its cases are DR18 to DR21. The fix of DR20 and the
+power-down and tuning DAC of the next section change the bias block, so they were reviewed again
+by a reviewer given only the specification and the changed part of the plan, who worked cases by
+hand and with single-device decks of the kit. Its cases are C1 to C5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR18
+     - The behavioural model's ripple record is about 10 dB optimistic at 2 MHz, its supply path is
+       a conductance fitted at one frequency, and model and transistors were compared on different
+       mismatch draws.
+     - high
+     - Each supply path of the model is fitted over 100 kHz to 50 MHz as a rational function, with
+       the supply's modulation of the gain, the common-mode paths and the cell's offset current. The
+       cells are characterised inside the psrr deck, with the six cells last in every netlist, so
+       the kit draws the same mismatch for model and transistors.
+     - ``make model-ripple``, 20 samples at typical, recorded on the behavioural model page.
+     - recorded, see the page
+   * - DR19
+     - The function bench took about 29 minutes a corner in CI and needed an hour.
+     - high
+     - The deck runs 2.5 us at a 0.5 ns maximum step with four nodes saved and fits both tones over
+       the last microsecond, which the bench refuses if the output common mode is still settling.
+       The extracted cell's shorted dummies cost about a fifth of the time and were kept, since they
+       belong to the drawn cell's matching.
+     - Rows function and function_typical at every corner, the README's wall time of the last
+       clean run, and its table of whole-IP transients.
+     - met
+   * - DR20
+     - Q5 of a node 3 cell at 0.314 V at DC at fast_hot, 0.27 V under the full-scale tone and
+       0.22 V while RANGE walks.
+     - medium
+     - The rail chain's sense resistor is half rsil, so the drops below VD fall by about a tenth at
+       125 C and rise by as much at -40 C, while the rsil drop to VD holds VCM. VB sits 0.199 V
+       below VD at 27 C. Moving VB by up to 75 mV at fast_hot changed THD by 0.25 dB and the 4 MHz
+       gain by 0.002 dB, with Q7 at the tone's peak from 0.35 V down to 0.24 V, and by 0.06 dB and
+       0.0004 dB over +/-25 mV at ss, 125 C and 3.0 V.
+     - Project rows thd_vce_dc (0.35 V), thd_vce_min (0.30 V) and range_toggle_vce_min (0.25 V) at
+       every corner, and the crossing table.
+     - met at three corners
+   * - DR21
+     - ``rshunt=1e10`` puts 100 pS on every node, including the start-up and offset benches, where
+       a leak can hide a zero-current state.
+     - low
+     - No change. The startup and offset benches run without the option give the figures that CI
+       gives with it.
+     - The run named under status, and the option's comment in the configuration.
+     - checked
+   * - C1
+     - With VD pulled to VSS in power-down, Q3 and Q4 keep their collectors on VDD, so an npn with
+       a grounded base and a floating emitter sees 3.5 V collector-emitter at 3.6 V.
+     - high
+     - In power-down the followers stop and their resistors hold VD, VB and VCM at VDD with no
+       current. The buffer's outputs are pulled to VDD, above the followers' bases, instead of to
+       VSS, so nothing gives the cells' junctions a path to VSS. Every HBT rests near VDD.
+     - Project row pd_vce_max, the largest HBT collector-emitter voltage over power-down and wake,
+       at every corner.
+     - met at three corners
+   * - C2
+     - The kit states its npn13G2 model valid from 0.4 to 2.0 V collector-emitter, and the hot
+       corners put Q5 at 0.35 to 0.37 V at DC and Q7 near 0.31 V at the tone's peak.
+     - medium
+     - No change to the cell. The headroom at 125 C is shared by Q1, Q5 and Q7, and their sum is
+       set by the quad's current density, which the mismatch rows fix. The dependence runs of DR20
+       show gain and THD unchanged down to 0.24 V within the model, and the datasheet states the
+       model's range as a limit.
+     - The runs of DR20, and the datasheet's deviations.
+     - recorded
+   * - C3
+     - The plan's operating-point table shows fast_hot at code 4 and the ff crossings at code 1.
+     - none
+     - No fault. The table's fast_hot row was taken at code 4, which gives Q5 the least room, and
+       every trimmed bench at fast_hot uses the code that its own trim search picks (code 1).
+     - Rows thd_vce_dc and thd_vce_min at the trimmed code.
+     - no change
+   * - C4
+     - The function bench's fit window opens 0.5 us after the ramp, and a common mode still
+       settling would leak into a fit over two periods.
+     - medium
+     - The post refuses a record whose output common mode moves by more than 20 mV inside the fit
+       window, so an unsettled run fails instead of giving a figure.
+     - The function bench at every corner, and the post's test with a late common mode.
+     - met at three corners
+   * - C5
+     - A wake from a short power-down starts from the active voltages, while a long one starts
+       where leakage leaves the floating nodes.
+     - low
+     - The pd bench starts from an operating point solved with PD high, which is the leakage
+       equilibrium of the simulator, and PD falls 4 us later.
+     - Rows wake and pd_current at every corner.
+     - met at three corners
+
+Review of the tuning plan
+-------------------------
+
+The plan's automatic tuning was reviewed before any of it was built. Its cases and the runs that
+must cover them are below. T1 is measured. T2 to T5 wait for the tuning loop, so they stand as not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The tuned cutoff's budget does not close if one cell's transconductance spread is near 2 %
+       sigma, since the master adds its own spread to the filter's.
+     - high
+     - The master's instance count is chosen from the measured spread of one cell, with TRIM as a
+       signed test-time offset if the budget still does not close.
+     - One extracted pudrix_gm on the real bias block over 20 mismatch samples at typical
+       (``make mismatch``, bench cell_gm), recorded in the crossings document.
+     - measured
+   * - T2
+     - With VDDD absent or late the code and the master's phases are undefined, and with VDD late
+       the search ends at a rail code.
+     - high
+     - A VDD-side selector gives the DAC code 9 TRIM without VDDD or in reset, a VDD power-on
+       signal holds the logic in reset, and every shifter is defined with either supply absent.
+       The DAC and its code 9 TRIM exist now.
+     - A sequence bench with VDDD late, VDD late and VDDD absent.
+     - not built yet
+   * - T3
+     - The output chopper's charge, skew between the window's edges and unequal integration periods
+       each cost about 1 % of cutoff.
+     - high
+     - Cm and k sized on the extracted master, every phase from one clock edge through identical
+       shifters, and the shifters' worst case in the crossings.
+     - Rows tuned_f3db_20 and tuned_f3db_10 at every corner and the crossing table.
+     - not built yet
+   * - T4
+     - The search trusts every decision, so a wrong first one or a stopped clock costs tens of
+       microseconds with LOCK already high.
+     - medium
+     - The master stays biased in every mode but power-down, the logic waits after every code change and mode
+       edge, drops flagged decisions, and raises LOCK only after the tracking has reversed once.
+       The DAC settles to 0.1 % within 0.19 us of a one-code step at every corner.
+     - The logic's self-checking bench and row lock_us.
+     - not built yet
+   * - T5
+     - The master's 400 ns pattern puts lines in both passbands, and a tracking limit cycle moves
+       a large offset by a third of a millivolt.
+     - medium
+     - Every line from 100 kHz to 40 MHz is held, tracking after LOCK steps only with hysteresis,
+       and the master's bias taps are filtered locally.
+     - Row spur_uv, at typical and in a mismatch sample with a large offset.
+     - not built yet

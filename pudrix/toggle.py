@@ -13,7 +13,7 @@ def toggle_deck(header_text, tail):
         f"VRANGE RANGEDRIVE 0 pwl(0 0 {EDGES[0]} 0 {EDGES[0] + 5e-9} {{vdd}} {EDGES[1]} {{vdd}} {EDGES[1] + 5e-9} 0)",
     ]
     saved = " ".join(f"v(xdut.{node}p)+v(xdut.{node}n)" for node in NODES)
-    control = [".control", f"tran 1n {STOP} 0 1n", f"wrdata toggle.txt {saved}", *tail, ".endc"]
+    control = [".control", f"tran 2n {STOP} 0 2n", f"wrdata toggle.txt {saved}", *tail, ".endc"]
     return bench.top("Pudrix RANGE switched both ways under a tone", header_text, 4, None, sources + control)
 
 

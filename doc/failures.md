@@ -124,6 +124,14 @@ In the first CI run with the model bench and the circuit faults, the function be
 
 The first fix for the hot corners' headroom made the rail chain's current VREF over an rsil resistor, with the drop to VD in rsil too. The drops below VD then fell by a fifth at 125 C as planned, but VCM rose with them by 0.1 V towards VDD, so the PMOS loads lost as much of their drain-source voltage and the weakest integrator's DC gain fell from 56 to 36 at fast_hot (integrator bench, extracted transconductor). The chain's sense resistor is now half rppd and half rsil and the drop to VD is rsil, so the drop to VD rises by as much as the drops below it fall and VCM stays 0.92 V below VDD. The same bench then gave 58.0 at fast_hot.
 
-## Power-down current of 1 mA from the cells' loads
+## Power-down current of 1 mA, then 3.5 V on the quad
 
-The first power-down switched off both amplifier tails, both pass gates, the rail chain, the IE1 mirror and the two bias lines, and pulled the buffer's outputs to VSS, but left the rail followers' resistors on VDD. VD, VB and VCM rose to VDD. VCM on each cell's common-mode pair kept that pair conducting, so the load gates sat 0.45 V below VDD and the loads fed node 3, whose buffer followers passed the current on into the output pull-downs. The pd bench gave 1062 uA at tt (extracted transconductor). Each follower's resistor now has a PMOS switch to VDD and VD, VB and VCM are pulled to VSS, which turns the common-mode pairs off and lets the load gates rise to VDD. The same bench then gave 1.72 uA.
+The first power-down switched off both amplifier tails, both pass gates, the rail chain, the IE1 mirror and the two bias lines, and pulled the buffer's outputs to VSS. The pd bench gave 1062 uA at tt (extracted transconductor). The run's node voltages showed VB 0.76 V below VDD, node 3 at 1.69 V and the outputs at 0.68 V, so current from VD and VB entered the cells through their HBT junctions and left through node 3, the buffer's followers and the output pull-downs, which were its only path to VSS. The second cut put switches in series with the followers' resistors and pulled VD, VB and VCM to VSS, which gave 1.72 uA, but the review of the changed plan (case C1 of the design review) showed that Q3 and Q4, whose collectors stay on VDD, then see 3.5 V collector-emitter at 3.6 V. The kept design stops the followers and lets their resistors hold VD, VB and VCM at VDD with no current, and pulls the outputs up to VDD instead of down. The pd bench gives 2.3 to 3.2 uA and a largest collector-emitter voltage of 1.25 V, the operating one of Q3 at slow_cold. A first version that also opened the buffer cascodes' gates let the floating collectors jump to 4.2 V at the wake, so the cascodes keep their gates on VDD.
+
+## Ripple rejection stretch lost by 0.5 dB
+
+After the tuning DAC, the power-down switches and the rail chain's rsil went into pudrix_bias, the worst of 20 mismatch samples at typical rejects 2 MHz supply ripple by 45.47 dB in the 10 MHz range, against 46.65 dB before, so the 46 dB stretch is missed while the 36 dB limit holds. The supply bench over the same 20 samples puts the loss in the bias block: with only pudrix_bias rippled the worst sample rejects 43.2 dB, against 50.9 dB in the run of the first cut, and with only the six cells rippled 45.1 dB (supply and psrr benches, extracted transconductor). No fix was kept, and which of the bias block's changes costs the margin was not isolated.
+
+## Operating point of the extracted filter at fast_hot, again
+
+With the new bias block, the cmloop bench at fast_hot lost its operating point at code 7 in the 10 MHz range, and ngspice's transient fallback then ran until signoff's 30 minute time-out. Decks of that point run outside signoff converged with reltol of 1e-3 or a 1 nS shunt, but each of those settings in turn failed another of the twelve points, and node damping made several fail. Removing the power-down switches, the tuning DAC's tree or the rail chain's rsil each made the point converge while removing the shorted dummy devices did not, so the point sits on the edge of Newton's convergence rather than failing on one block. The bench now stops a deck whose operating point fails, with ngspice's transient fallback turned off, and runs it again with the next of three solver settings. At fast_hot the failing deck converged with reltol of 1e-3 and the margin is 69.4 degrees (cmloop bench, extracted transconductor).

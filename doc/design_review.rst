@@ -277,9 +277,12 @@ hand and with single-device decks of the kit. Its cases are C1 to C5.
      - ``rshunt=1e10`` puts 100 pS on every node, including the start-up and offset benches, where
        a leak can hide a zero-current state.
      - low
-     - No change. The startup and offset benches run without the option give the figures that CI
-       gives with it.
-     - The run named under status, and the option's comment in the configuration.
+     - No change. The startup and offset benches were run without the option over 20 samples at
+       tt with the bias block of this section (``signoff sim`` on a copy of the configuration
+       whose options leave out ``rshunt``). They gave 0.88 to 0.90 us of start-up, 6.51 to 6.54 mA
+       and an offset of 22.81 mV sigma and 56.48 mV at most, against 0.88 us, 6.53 mA, 22.84 mV and
+       56.55 mV with it.
+     - The run under fix, and the option's comment in the configuration.
      - checked
    * - C1
      - With VD pulled to VSS in power-down, Q3 and Q4 keep their collectors on VDD, so an npn with

@@ -249,8 +249,9 @@ hand and with single-device decks of the kit. Its cases are C1 to C5.
        the supply's modulation of the gain, the common-mode paths and the cell's offset current. The
        cells are characterised inside the psrr deck, with the six cells last in every netlist, so
        the kit draws the same mismatch for model and transistors.
-     - ``make model-ripple``, 20 samples at typical, recorded on the behavioural model page.
-     - recorded, see the page
+     - ``make model-ripple``, 20 samples at typical, recorded on the behavioural model page with
+       the cause of the larger gaps.
+     - within 3 dB in 16 and 14 of 20 samples, worst 47.0 against 44.9 dB
    * - DR19
      - The function bench took about 29 minutes a corner in CI and needed an hour.
      - high
@@ -353,7 +354,7 @@ built yet.
        signed test-time offset if the budget still does not close.
      - One extracted pudrix_gm on the real bias block over 20 mismatch samples at typical
        (``make mismatch``, bench cell_gm), recorded in the crossings document.
-     - measured
+     - 1.61 uS sigma, 0.53 %
    * - T2
      - With VDDD absent or late the code and the master's phases are undefined, and with VDD late
        the search ends at a rail code.

@@ -110,7 +110,7 @@ def thd(path, folder):
 def ripple(path, folder):
     table = rows(path, ["frequency_hz", "rejection_db", "range", "source", "analysis", "sample"])
     samples = sorted({row["sample"] for row in table}, key=int)
-    colours = dict(zip(samples, plt.cm.tab10.colors))
+    colours = {sample: plt.cm.tab20.colors[index % 20] for index, sample in enumerate(samples)}
     figure, panels = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for axes, label in zip(panels, RANGES):
         for sample in samples:

@@ -25,3 +25,15 @@ def test_a_table_without_its_columns_fails(tmp_path):
         plots.thd(path, tmp_path)
     with pytest.raises(plots.PlotError):
         plots.ripple(tmp_path / "missing.csv", tmp_path)
+
+
+def test_twenty_samples_of_ripple_are_drawn(tmp_path):
+    path = tmp_path / "ripple.csv"
+    lines = ["frequency_hz,rejection_db,range,source,analysis,sample"]
+    for sample in range(1, 21):
+        for label in ("20", "10"):
+            lines += [f"{frequency},{50 + sample},{label},model,ac,{sample}" for frequency in (1e5, 1e6, 1e7)]
+            lines.append(f"2e6,{48 + sample},{label},transistor,ac,{sample}")
+    path.write_text("\n".join(lines) + "\n")
+    plots.ripple(path, tmp_path)
+    assert (tmp_path / "ripple.png").stat().st_size > 0

@@ -27,25 +27,47 @@ The datasheet (`doc/datasheet.md`) gives every row with its limit, typical and w
 
 | Figure | Bench | Typical | Worst | Limit |
 |---|---|---|---|---|
-| -3 dB frequency, 20 MHz range, after trim | trim | 20.00 MHz | 19.48 to 20.00 MHz over the corners | 19.0 to 21.0 MHz |
-| -3 dB frequency, 10 MHz range, after trim | trim | 9.99 MHz | 9.76 to 9.99 MHz over the corners | 9.5 to 10.5 MHz |
-| Trimmed cutoffs over 8 mismatch samples | trim | | 19.61 to 20.17 and 9.81 to 10.08 MHz | as above |
-| Group delay deviation from 1 Hz to half the cutoff, 20 MHz range | trim | 0.13 % | 0.58 % (fast_hot), 0.86 % (mismatch) | 3 % |
-| Group delay deviation from 1 Hz to half the cutoff, 10 MHz range | trim | 0.42 % | 0.85 % (fast_hot), 1.13 % (mismatch) | 3 % |
-| Output noise, 10 kHz to 40 MHz, 20 MHz range | trim | | 360 uV rms (fast_hot) | 400 uV rms |
-| THD, 400 mVpp differential at 4 MHz, 20 MHz range | thd | | -62.4 dBc (fast_hot) | -45 dBc |
-| Supply ripple rejection at 2 MHz, worst of 20 mismatch samples | psrr | | 46.65 dB | 36 dB, stretch 46 dB |
+| -3 dB frequency, 20 MHz range, after trim | trim | 19.95 MHz | 19.91 to 20.23 MHz over the corners | 19.0 to 21.0 MHz |
+| -3 dB frequency, 10 MHz range, after trim | trim | 9.97 MHz | 9.91 to 10.13 MHz over the corners | 9.5 to 10.5 MHz |
+| Trimmed cutoffs over 8 mismatch samples | trim | | 19.81 to 20.13 and 9.90 to 10.07 MHz | as above |
+| Group delay deviation from 1 Hz to half the cutoff, 20 MHz range | trim | 0.16 % | 0.61 % (fast_hot), 0.88 % (mismatch) | 3 % |
+| Group delay deviation from 1 Hz to half the cutoff, 10 MHz range | trim | 0.43 % | 0.84 % (fast_hot), 1.15 % (mismatch) | 3 % |
+| Output noise, 10 kHz to 40 MHz, 20 MHz range | trim | 334 uV rms | 360 uV rms (fast_hot) | 400 uV rms |
+| THD, 400 mVpp differential at 4 MHz, 20 MHz range | thd | -63.5 dBc | -62.8 dBc (fast_hot) | -45 dBc |
+| Supply ripple rejection at 2 MHz, worst of 20 mismatch samples | psrr | | 45.47 dB, stretch missed | 36 dB, stretch 46 dB |
 | Output offset over 20 mismatch samples, sigma | offset | 22.8 mV | | 30 mV |
-| Output offset over 20 mismatch samples, largest | offset | | 56.4 mV | 80 mV |
-| Common-mode loop phase margin, filter | cmloop | | 69.8 deg (fast_hot) | 50 deg |
-| Common-mode loop phase margin, two extracted cells with node 3's capacitors | cell_cmloop | | 69.7 deg (fast_hot) | 50 deg |
-| Lowest HBT collector-emitter voltage, full-scale tone | thd | 0.39 V | 0.27 V (fast_hot, Q7 of a node 2 cell) | reported |
-| Lowest HBT collector-emitter voltage, RANGE switched under a tone | range_toggle | 0.36 V | 0.24 V (fast_hot, Q8 of a node 1 cell) | reported |
+| Output offset over 20 mismatch samples, largest | offset | | 56.5 mV | 80 mV |
+| Common-mode loop phase margin, filter | cmloop | 76.0 deg | 69.4 deg (fast_hot) | 50 deg |
+| Common-mode loop phase margin, two extracted cells with node 3's capacitors | cell_cmloop | 78.1 deg | 69.7 deg (fast_hot) | 50 deg |
+| Bias loop phase margin, DAC codes 0 and 63 | biasloop | 72.4 deg | 69.7 deg (fast_hot, IE1 loop at code 63) | 50 deg |
+| Lowest HBT collector-emitter voltage at the operating point | thd | 0.48 V | 0.36 V (fast_hot, Q6 of a node 3 cell) | 0.35 V, project's own |
+| Lowest HBT collector-emitter voltage at the full-scale tone's peak | thd | 0.39 V | 0.31 V (fast_hot) | 0.30 V, project's own |
+| Lowest HBT collector-emitter voltage, RANGE switched under the tone | range_toggle | 0.38 V | 0.29 V (fast_hot) | 0.25 V, project's own |
 | Largest HBT collector-emitter voltage | range_toggle | | 1.26 V (slow_cold) | 1.5 V |
 | Supply current | startup | 6.53 mA | | 8 mA |
-| Cutoff of the behavioural model against the transistors, worse range | model | 0.55 % | 0.57 % (slow_cold) | 3 % |
+| VDD current with PD high | pd | 2.5 uA | 3.2 uA (fast_hot) | 10 uA at tt and slow_cold, 50 uA at fast_hot, project's own |
+| From PD low to settled nodes and output | pd | 0.53 us | 0.55 us (slow_cold) | 5 us, project's own |
+| Largest HBT collector-emitter voltage in power-down and wake | pd | 1.21 V | 1.25 V (slow_cold) | 1.5 V, project's own |
+| Largest tuning DAC step error from 0.481 %, 64 codes | dac | 0.004 % | 0.006 % (slow_cold) | 0.1 %, project's own |
+| Tuning DAC steps that do not raise the transconductance | dac | 0 | 0 | 0, project's own |
+| IE1 within 0.1 % after a one-code step, 31 to 32 and back | dac | 0.15 us | 0.19 us (slow_cold) | reported |
+| Cutoff of the behavioural model against the transistors, worse range | model | 0.59 % | 0.60 % (fast_hot) | 3 % |
 
-Q5 and Q7 keep 0.36 V or more at DC at every corner, in an operating-point deck of the schematic. The lowest collector-emitter voltages above are momentary, at the tone's peak or while the bank's plates are walked down, and npn13G2 stays active down to 0.2 V at that current. The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). The model row compares the filter built from six behavioural cells, each fitted to the extracted cell at the same corner, with the transistor filter at code 4. The whole `.ci/run` took 1711 s of wall time on 8 cores. The crossings and the mismatch spread over 20 samples are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
+The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). At the operating point the lowest collector-emitter voltage belongs to Q5 and Q6 at the hot corners, whose drops below VD fall with temperature to give them room. At the tone's peak it is Q7 and Q8, and while the bank plates are walked down after a RANGE edge it is Q7 and Q8 of a node 1 cell. Moving VB at fast_hot showed gain and THD unchanged with Q7 down to 0.24 V (design review, DR20). The model row compares the filter built from six behavioural cells, each fitted to the extracted cell at the same corner, with the transistor filter at code 4. The crossings and the mismatch spread over 20 samples, with one extracted cell's transconductance spread, are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
+
+## Sign-off time
+
+Every whole-IP transient is budgeted before it is written, because the tuning loop will add one. In the sign-off run above, which shared the machine with `make mismatch` so that eight simulations ran at once, one step of the whole IP on the extracted cells cost about 50 to 70 ms, and each bench took the time below at a corner.
+
+| Bench | Record | Largest step | Wall time a corner |
+|---|---|---|---|
+| function | 2.5 us, the last microsecond fitted | 0.5 ns | 4 to 5 min |
+| thd | trim search, then 1.5 us | 0.5 ns | 5 min |
+| range_toggle | 12 us | 2 ns | 7 min |
+| pd | 12 us | 10 ns | 1.5 to 2 min |
+| startup | 40 us | 10 ns | 2 to 2.5 min |
+
+A lock of 20 us at a 0.5 ns step would take about 35 minutes a corner, so the tuning loop's bench needs a larger step between the clock's edges or a shorter record.
 
 ## Set-up
 

@@ -10,21 +10,21 @@ The section was written by `python3 -m pudrix.model_runs thd --jobs 3`, with one
 
 | Run | Wall time | Source | Command |
 |---|---|---|---|
-| tt | 2.9 min | 13846c0 | `signoff sim pudrix/model.toml model_thd --corner tt --samples 0 -j 1 --out build/signoff/model_runs.thd_tt` |
-| slow_cold | 2.7 min | 13846c0 | `signoff sim pudrix/model.toml model_thd --corner slow_cold --samples 0 -j 1 --out build/signoff/model_runs.thd_slow_cold` |
-| fast_hot | 3.2 min | 13846c0 | `signoff sim pudrix/model.toml model_thd --corner fast_hot --samples 0 -j 1 --out build/signoff/model_runs.thd_fast_hot` |
+| tt | 4.8 min | ff00674 | `signoff sim pudrix/model.toml model_thd --corner tt --samples 0 -j 1 --out build/signoff/model_runs.thd_tt` |
+| slow_cold | 4.9 min | ff00674 | `signoff sim pudrix/model.toml model_thd --corner slow_cold --samples 0 -j 1 --out build/signoff/model_runs.thd_slow_cold` |
+| fast_hot | 5.4 min | ff00674 | `signoff sim pudrix/model.toml model_thd --corner fast_hot --samples 0 -j 1 --out build/signoff/model_runs.thd_fast_hot` |
 
 The runs tt, slow_cold, fast_hot simulated the schematic of pudrix_bias, pudrix_buffer, pudrix_caps, pudrix_pins. Every figure below comes from the model except the transistor row.
 
 | Differential amplitude | Filter | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 50 mVpp | model | -100.9 dBc | -102.9 dBc | -99.0 dBc |
-| 100 mVpp | model | -88.8 dBc | -90.9 dBc | -86.9 dBc |
-| 200 mVpp | model | -76.7 dBc | -78.8 dBc | -74.9 dBc |
+| 50 mVpp | model | -100.8 dBc | -103.0 dBc | -99.0 dBc |
+| 100 mVpp | model | -88.8 dBc | -90.9 dBc | -87.0 dBc |
+| 200 mVpp | model | -76.8 dBc | -78.9 dBc | -75.0 dBc |
 | 400 mVpp | model | -65.1 dBc | -67.1 dBc | -63.1 dBc |
-| 600 mVpp | model | -57.7 dBc | -59.8 dBc | -55.9 dBc |
-| 800 mVpp | model | -52.7 dBc | -54.8 dBc | -50.8 dBc |
-| 400 mVpp | transistors | -63.5 dBc | -65.6 dBc | -61.2 dBc |
+| 600 mVpp | model | -57.8 dBc | -59.9 dBc | -55.9 dBc |
+| 800 mVpp | model | -52.7 dBc | -54.8 dBc | -50.9 dBc |
+| 400 mVpp | transistors | -63.5 dBc | -65.6 dBc | -61.4 dBc |
 
 ## Supply ripple
 
@@ -38,7 +38,7 @@ The section was written by `python3 -m pudrix.model_runs ripple --jobs 3`, in on
 
 | Run | Wall time | Source | Command |
 |---|---|---|---|
-| ripple | 26.0 min | 13846c0 | `signoff sim pudrix/model.toml model_ripple --corner tt --samples 20 -j 3 --out build/signoff/model_runs.ripple` |
+| ripple | 31.8 min | ff00674 | `signoff sim pudrix/model.toml model_ripple --corner tt --samples 20 -j 3 --out build/signoff/model_runs.ripple` |
 
 The run ripple simulated the schematic of pudrix_bias, pudrix_buffer, pudrix_caps, pudrix_pins. The extracted pudrix_gm is in every transistor filter and was characterised for every model.
 
@@ -46,33 +46,33 @@ The run ripple simulated the schematic of pudrix_bias, pudrix_buffer, pudrix_cap
 
 | Sample | Transistors, 20 MHz range | Model, 20 MHz range | Model minus transistors | Transistors, 10 MHz range | Model, 10 MHz range | Model minus transistors | Output offset, transistors | Output offset, model | Largest error of a fourth-order fit | Largest error of a first-order fit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 67.5 dB | 67.7 dB | +0.2 dB | 71.9 dB | 70.5 dB | -1.4 dB | 4.89 mV | 4.94 mV | 26.4 % | 24.9 % |
-| 2 | 71.9 dB | 73.1 dB | +1.1 dB | 68.6 dB | 75.0 dB | +6.5 dB | 6.79 mV | 6.75 mV | 19.1 % | 25.0 % |
-| 3 | 53.9 dB | 54.0 dB | +0.1 dB | 52.5 dB | 53.9 dB | +1.4 dB | -30.17 mV | -30.13 mV | 9.1 % | 24.9 % |
-| 4 | 59.9 dB | 60.7 dB | +0.8 dB | 59.3 dB | 58.3 dB | -1.0 dB | 15.88 mV | 15.82 mV | 10.7 % | 25.0 % |
-| 5 | 71.1 dB | 72.5 dB | +1.4 dB | 68.9 dB | 68.6 dB | -0.3 dB | 4.04 mV | 3.98 mV | 36.2 % | 24.9 % |
-| 6 | 50.5 dB | 50.2 dB | -0.3 dB | 49.9 dB | 50.0 dB | +0.1 dB | 44.91 mV | 44.87 mV | 9.9 % | 25.0 % |
-| 7 | 49.8 dB | 49.4 dB | -0.4 dB | 49.3 dB | 50.2 dB | +0.9 dB | 43.77 mV | 43.74 mV | 48.4 % | 24.9 % |
-| 8 | 82.6 dB | 69.0 dB | -13.6 dB | 71.7 dB | 66.0 dB | -5.7 dB | -1.14 mV | -1.13 mV | 9.7 % | 25.1 % |
-| 9 | 55.9 dB | 55.7 dB | -0.1 dB | 54.1 dB | 53.1 dB | -1.0 dB | 24.95 mV | 24.93 mV | 37.3 % | 25.0 % |
-| 10 | 51.6 dB | 50.8 dB | -0.8 dB | 50.7 dB | 51.4 dB | +0.8 dB | 37.78 mV | 37.75 mV | 6.8 % | 24.9 % |
-| 11 | 66.5 dB | 67.1 dB | +0.5 dB | 63.5 dB | 65.4 dB | +2.0 dB | 7.63 mV | 7.59 mV | 35.4 % | 24.9 % |
-| 12 | 62.7 dB | 63.0 dB | +0.3 dB | 62.1 dB | 64.3 dB | +2.3 dB | -14.17 mV | -14.13 mV | 8.3 % | 24.9 % |
-| 13 | 73.0 dB | 73.9 dB | +0.9 dB | 72.2 dB | 75.0 dB | +2.8 dB | 6.08 mV | 6.10 mV | 14.3 % | 25.1 % |
-| 14 | 63.2 dB | 63.3 dB | +0.1 dB | 61.7 dB | 64.3 dB | +2.6 dB | 17.71 mV | 17.66 mV | 10.4 % | 25.1 % |
-| 15 | 56.0 dB | 55.6 dB | -0.4 dB | 54.8 dB | 55.5 dB | +0.7 dB | -22.77 mV | -22.71 mV | 58.7 % | 24.9 % |
-| 16 | 49.1 dB | 48.6 dB | -0.5 dB | 48.0 dB | 49.3 dB | +1.2 dB | 61.43 mV | 61.41 mV | 7.4 % | 24.9 % |
-| 17 | 51.5 dB | 51.5 dB | -0.0 dB | 50.0 dB | 51.2 dB | +1.3 dB | -37.44 mV | -37.36 mV | 19.9 % | 24.7 % |
-| 18 | 61.3 dB | 62.0 dB | +0.6 dB | 59.1 dB | 59.7 dB | +0.6 dB | -14.35 mV | -14.34 mV | 78.3 % | 24.9 % |
-| 19 | 49.2 dB | 48.8 dB | -0.4 dB | 48.7 dB | 49.0 dB | +0.3 dB | 45.92 mV | 45.90 mV | 21.1 % | 25.1 % |
-| 20 | 58.1 dB | 58.1 dB | +0.0 dB | 59.4 dB | 58.1 dB | -1.3 dB | 14.11 mV | 14.07 mV | 9.2 % | 25.1 % |
-| Worst | 49.1 dB | 48.6 dB |  | 48.0 dB | 49.0 dB |  |  |  |  |  |
+| 1 | 61.2 dB | 64.8 dB | +3.6 dB | 60.6 dB | 63.3 dB | +2.7 dB | -4.17 mV | -4.09 mV | 16.8 % | 24.5 % |
+| 2 | 70.7 dB | 70.6 dB | -0.1 dB | 68.5 dB | 68.3 dB | -0.2 dB | -2.73 mV | -2.73 mV | 23.0 % | 24.6 % |
+| 3 | 52.9 dB | 56.4 dB | +3.5 dB | 52.5 dB | 56.3 dB | +3.9 dB | 22.83 mV | 22.71 mV | 9.3 % | 24.6 % |
+| 4 | 54.9 dB | 55.4 dB | +0.5 dB | 55.2 dB | 55.8 dB | +0.5 dB | -22.23 mV | -22.15 mV | 10.9 % | 24.6 % |
+| 5 | 59.7 dB | 63.3 dB | +3.6 dB | 57.5 dB | 60.8 dB | +3.3 dB | -21.25 mV | -21.19 mV | 5.0 % | 24.6 % |
+| 6 | 65.4 dB | 65.6 dB | +0.2 dB | 60.5 dB | 59.7 dB | -0.8 dB | 11.23 mV | 11.24 mV | 52.1 % | 24.7 % |
+| 7 | 56.1 dB | 59.0 dB | +2.9 dB | 56.8 dB | 61.4 dB | +4.6 dB | 7.75 mV | 7.69 mV | 12.2 % | 24.5 % |
+| 8 | 45.4 dB | 47.4 dB | +2.0 dB | 45.2 dB | 48.2 dB | +3.0 dB | -66.73 mV | -66.58 mV | 12.3 % | 24.4 % |
+| 9 | 45.6 dB | 47.0 dB | +1.4 dB | 44.9 dB | 47.0 dB | +2.1 dB | 64.44 mV | 64.36 mV | 17.2 % | 24.6 % |
+| 10 | 49.8 dB | 51.3 dB | +1.5 dB | 49.6 dB | 51.4 dB | +1.8 dB | -30.26 mV | -30.19 mV | 65.3 % | 24.5 % |
+| 11 | 49.2 dB | 51.6 dB | +2.4 dB | 48.7 dB | 51.9 dB | +3.2 dB | -47.27 mV | -47.17 mV | 9.7 % | 24.6 % |
+| 12 | 56.7 dB | 58.6 dB | +2.0 dB | 56.1 dB | 58.2 dB | +2.1 dB | 21.17 mV | 21.08 mV | 12.6 % | 24.6 % |
+| 13 | 64.0 dB | 63.9 dB | -0.1 dB | 63.2 dB | 63.8 dB | +0.6 dB | 12.82 mV | 12.81 mV | 4.1 % | 24.5 % |
+| 14 | 52.7 dB | 54.3 dB | +1.7 dB | 52.1 dB | 54.3 dB | +2.2 dB | 23.90 mV | 23.79 mV | 42.7 % | 24.6 % |
+| 15 | 48.3 dB | 49.4 dB | +1.1 dB | 48.3 dB | 49.8 dB | +1.5 dB | 43.32 mV | 43.21 mV | 21.4 % | 24.6 % |
+| 16 | 68.2 dB | 70.7 dB | +2.5 dB | 66.1 dB | 68.8 dB | +2.7 dB | 0.40 mV | 0.40 mV | 20.6 % | 24.4 % |
+| 17 | 49.3 dB | 50.5 dB | +1.2 dB | 48.8 dB | 50.6 dB | +1.9 dB | 36.71 mV | 36.58 mV | 37.1 % | 24.6 % |
+| 18 | 62.7 dB | 68.2 dB | +5.5 dB | 61.4 dB | 60.9 dB | -0.5 dB | 0.90 mV | 0.92 mV | 33.6 % | 24.5 % |
+| 19 | 67.9 dB | 68.3 dB | +0.4 dB | 73.4 dB | 66.6 dB | -6.8 dB | 3.29 mV | 3.32 mV | 80.8 % | 24.6 % |
+| 20 | 64.6 dB | 64.4 dB | -0.3 dB | 66.9 dB | 66.1 dB | -0.7 dB | -2.09 mV | -2.07 mV | 5.6 % | 24.7 % |
+| Worst | 45.4 dB | 47.0 dB |  | 44.9 dB | 47.0 dB |  |  |  |  |  |
 
-In the 20 MHz range the model is within 3 dB of the transistors in 19 of 20 samples, and furthest from them in sample 8 (-13.6 dB).
-In the 10 MHz range the model is within 3 dB of the transistors in 18 of 20 samples, and furthest from them in sample 2 (+6.5 dB).
-Beyond 3 dB are sample 2 in the 10 MHz range (68.6 dB on transistors), sample 8 in the 20 MHz range (82.6 dB on transistors), sample 8 in the 10 MHz range (71.7 dB on transistors). Where the cells' couplings nearly cancel, the model's remaining error decides. Its largest known part is the BIAS1 ripple, which differs between the filter and the characterisation deck because the drains of the IE1 sinks follow the input common mode, held at VCM in that deck (Design failures, BIAS1 ripple that follows the cells' input common mode).
-The output offsets of model and transistors differ by 0.08 mV at most (sample 17), so the model carries the part's DC imbalance.
-The gain modulation at 2 MHz lies between 7.42 and 7.50 % per volt of supply in all 120 cells, since it comes from the bias lines that the cells share.
+In the 20 MHz range the model is within 3 dB of the transistors in 16 of 20 samples, and furthest from them in sample 18 (+5.5 dB).
+In the 10 MHz range the model is within 3 dB of the transistors in 14 of 20 samples, and furthest from them in sample 19 (-6.8 dB).
+Beyond 3 dB are sample 1 in the 20 MHz range (61.2 dB on transistors), sample 3 in the 20 MHz range (52.9 dB on transistors), sample 3 in the 10 MHz range (52.5 dB on transistors), sample 5 in the 20 MHz range (59.7 dB on transistors), sample 5 in the 10 MHz range (57.5 dB on transistors), sample 7 in the 10 MHz range (56.8 dB on transistors), sample 8 in the 10 MHz range (45.2 dB on transistors), sample 11 in the 10 MHz range (48.7 dB on transistors), sample 18 in the 20 MHz range (62.7 dB on transistors), sample 19 in the 10 MHz range (73.4 dB on transistors). Where the cells' couplings nearly cancel, the model's remaining error decides. Its largest known part is the BIAS1 ripple, which differs between the filter and the characterisation deck because the drains of the IE1 sinks follow the input common mode, held at VCM in that deck (Design failures, BIAS1 ripple that follows the cells' input common mode).
+The output offsets of model and transistors differ by 0.15 mV at most (sample 8), so the model carries the part's DC imbalance.
+The gain modulation at 2 MHz lies between 11.17 and 11.28 % per volt of supply in all 120 cells, since it comes from the bias lines that the cells share.
 
 ### Where the ripple comes from
 
@@ -80,58 +80,58 @@ These runs are in the 20 MHz range except the psrr bench's own deck. BIAS1 is he
 
 | Sample | psrr bench's deck, 20 MHz range | psrr bench's deck, 10 MHz range | Transistors, BIAS1 held | Transistors, ladder common mode at VCM | Model without gain modulation | Model without the cells' supply terms |
 |---|---|---|---|---|---|---|
-| 1 | 65.2 dB | 67.9 dB | 63.4 dB | 81.6 dB | 59.5 dB | 65.5 dB |
-| 2 | 60.9 dB | 64.0 dB | 71.9 dB | 72.0 dB | 61.0 dB | 78.2 dB |
-| 3 | 57.1 dB | 55.5 dB | 57.7 dB | 55.2 dB | 50.2 dB | 71.8 dB |
-| 4 | 57.6 dB | 58.7 dB | 57.9 dB | 67.8 dB | 54.0 dB | 86.9 dB |
-| 5 | 54.1 dB | 53.6 dB | 67.6 dB | 88.6 dB | 61.7 dB | 87.1 dB |
-| 6 | 62.2 dB | 62.1 dB | 60.6 dB | 50.3 dB | 46.3 dB | 67.2 dB |
-| 7 | 60.6 dB | 57.9 dB | 57.3 dB | 51.5 dB | 43.9 dB | 70.3 dB |
-| 8 | 52.1 dB | 50.9 dB | 78.5 dB | 84.0 dB | 68.1 dB | 94.5 dB |
-| 9 | 64.5 dB | 64.5 dB | 57.6 dB | 55.0 dB | 53.9 dB | 60.8 dB |
-| 10 | 51.6 dB | 51.0 dB | 57.6 dB | 53.2 dB | 45.8 dB | 76.5 dB |
-| 11 | 65.7 dB | 74.4 dB | 74.6 dB | 65.5 dB | 59.3 dB | 75.9 dB |
-| 12 | 48.8 dB | 46.9 dB | 69.4 dB | 63.5 dB | 55.4 dB | 72.4 dB |
-| 13 | 56.1 dB | 54.7 dB | 67.5 dB | 68.3 dB | 66.7 dB | 69.0 dB |
-| 14 | 47.9 dB | 46.7 dB | 70.7 dB | 61.7 dB | 55.6 dB | 75.8 dB |
-| 15 | 55.3 dB | 54.8 dB | 63.1 dB | 57.2 dB | 51.2 dB | 85.8 dB |
-| 16 | 56.2 dB | 58.8 dB | 55.3 dB | 50.1 dB | 42.8 dB | 84.4 dB |
-| 17 | 54.1 dB | 54.5 dB | 56.7 dB | 52.8 dB | 46.5 dB | 78.5 dB |
-| 18 | 65.3 dB | 63.1 dB | 67.1 dB | 63.4 dB | 56.8 dB | 76.0 dB |
-| 19 | 66.2 dB | 67.4 dB | 59.6 dB | 50.1 dB | 44.4 dB | 75.6 dB |
-| 20 | 69.1 dB | 70.1 dB | 71.3 dB | 58.1 dB | 53.6 dB | 87.1 dB |
-| Worst | 47.9 dB | 46.7 dB | 55.3 dB | 50.1 dB | 42.8 dB | 60.8 dB |
+| 1 | 63.9 dB | 65.1 dB | 64.5 dB | 61.5 dB | 55.3 dB | 68.0 dB |
+| 2 | 62.2 dB | 65.7 dB | 81.3 dB | 75.3 dB | 70.5 dB | 85.4 dB |
+| 3 | 55.3 dB | 54.0 dB | 59.2 dB | 56.0 dB | 48.5 dB | 74.9 dB |
+| 4 | 58.4 dB | 59.6 dB | 70.3 dB | 55.0 dB | 50.0 dB | 86.8 dB |
+| 5 | 52.2 dB | 52.6 dB | 64.5 dB | 62.4 dB | 54.8 dB | 70.7 dB |
+| 6 | 60.8 dB | 59.6 dB | 63.5 dB | 68.7 dB | 62.8 dB | 67.5 dB |
+| 7 | 57.4 dB | 56.4 dB | 62.6 dB | 57.9 dB | 53.5 dB | 68.0 dB |
+| 8 | 49.7 dB | 49.4 dB | 55.1 dB | 46.8 dB | 41.3 dB | 79.4 dB |
+| 9 | 64.6 dB | 63.6 dB | 53.2 dB | 47.1 dB | 43.1 dB | 63.5 dB |
+| 10 | 49.8 dB | 49.6 dB | 60.1 dB | 52.0 dB | 47.3 dB | 74.4 dB |
+| 11 | 67.1 dB | 75.6 dB | 56.1 dB | 51.4 dB | 45.1 dB | 73.9 dB |
+| 12 | 46.5 dB | 45.5 dB | 65.0 dB | 58.2 dB | 52.4 dB | 74.5 dB |
+| 13 | 54.5 dB | 53.7 dB | 62.4 dB | 62.4 dB | 64.6 dB | 66.5 dB |
+| 14 | 46.8 dB | 46.0 dB | 59.6 dB | 55.2 dB | 50.0 dB | 74.5 dB |
+| 15 | 54.5 dB | 54.2 dB | 60.6 dB | 49.8 dB | 43.7 dB | 78.4 dB |
+| 16 | 57.9 dB | 61.1 dB | 67.8 dB | 73.1 dB | 98.1 dB | 80.5 dB |
+| 17 | 54.2 dB | 54.8 dB | 61.8 dB | 50.3 dB | 45.5 dB | 83.5 dB |
+| 18 | 63.4 dB | 61.7 dB | 58.5 dB | 73.3 dB | 61.4 dB | 75.9 dB |
+| 19 | 64.9 dB | 65.6 dB | 67.3 dB | 66.1 dB | 64.9 dB | 82.3 dB |
+| 20 | 69.7 dB | 71.4 dB | 77.8 dB | 64.1 dB | 65.3 dB | 79.3 dB |
+| Worst | 46.5 dB | 45.5 dB | 53.2 dB | 46.8 dB | 41.3 dB | 63.5 dB |
 
-Tying the ladder's common mode to VCM in the transistor filter moves the rejection at 2 MHz by -4.8 to +17.5 dB.
-Holding BIAS1 in the transistor filter moves the rejection at 2 MHz by -5.5 to +13.3 dB.
-Removing the gain modulation from the model moves the rejection at 2 MHz by -12.1 to -0.8 dB.
-Removing all of the cells' supply terms from the model moves the rejection at 2 MHz by -4.9 to +35.8 dB.
+Tying the ladder's common mode to VCM in the transistor filter moves the rejection at 2 MHz by -1.7 to +10.6 dB.
+Holding BIAS1 in the transistor filter moves the rejection at 2 MHz by -4.1 to +15.4 dB.
+Removing the gain modulation from the model moves the rejection at 2 MHz by -9.5 to +27.4 dB.
+Removing all of the cells' supply terms from the model moves the rejection at 2 MHz by +1.8 to +33.1 dB.
 
 ### Buck ripple spectrum on the model
 
 | Sample | Worst harmonic, transient, 20 MHz range | Worst harmonic, transient, 10 MHz range | Worst harmonic, AC, 20 MHz range | Worst harmonic, AC, 10 MHz range |
 |---|---|---|---|---|
-| 1 | 47.4 dB at 19.32 MHz | 47.6 dB at 10.12 MHz | 50.1 dB | 50.8 dB |
-| 2 | 48.1 dB at 30.36 MHz | 47.1 dB at 17.48 MHz | 48.4 dB | 47.8 dB |
-| 3 | 44.0 dB at 13.80 MHz | 43.7 dB at 10.12 MHz | 43.5 dB | 44.4 dB |
-| 4 | 40.1 dB at 22.08 MHz | 40.6 dB at 13.80 MHz | 40.1 dB | 40.5 dB |
-| 5 | 43.9 dB at 39.56 MHz | 44.5 dB at 17.48 MHz | 43.7 dB | 44.7 dB |
-| 6 | 40.1 dB at 16.56 MHz | 40.6 dB at 10.12 MHz | 38.5 dB | 39.1 dB |
-| 7 | 41.3 dB at 38.64 MHz | 41.7 dB at 20.24 MHz | 41.7 dB | 42.6 dB |
-| 8 | 46.3 dB at 35.88 MHz | 46.7 dB at 14.72 MHz | 46.5 dB | 47.2 dB |
-| 9 | 41.3 dB at 20.24 MHz | 42.3 dB at 11.96 MHz | 39.0 dB | 39.2 dB |
-| 10 | 41.4 dB at 11.96 MHz | 42.6 dB at 10.12 MHz | 41.4 dB | 42.5 dB |
-| 11 | 43.5 dB at 29.44 MHz | 42.8 dB at 17.48 MHz | 43.7 dB | 43.3 dB |
-| 12 | 47.1 dB at 17.48 MHz | 48.1 dB at 11.04 MHz | 47.6 dB | 48.4 dB |
-| 13 | 50.9 dB at 17.48 MHz | 48.9 dB at 11.96 MHz | 54.5 dB | 50.3 dB |
-| 14 | 44.7 dB at 25.76 MHz | 45.8 dB at 14.72 MHz | 44.4 dB | 45.3 dB |
-| 15 | 49.2 dB at 8.28 MHz | 51.9 dB at 4.60 MHz | 48.8 dB | 51.8 dB |
-| 16 | 42.3 dB at 8.28 MHz | 45.0 dB at 23.92 MHz | 42.1 dB | 44.9 dB |
-| 17 | 43.3 dB at 10.12 MHz | 46.0 dB at 6.44 MHz | 43.2 dB | 45.7 dB |
-| 18 | 44.9 dB at 25.76 MHz | 45.5 dB at 13.80 MHz | 44.7 dB | 45.4 dB |
-| 19 | 43.0 dB at 7.36 MHz | 41.7 dB at 20.24 MHz | 42.5 dB | 41.3 dB |
-| 20 | 44.1 dB at 22.08 MHz | 44.2 dB at 11.96 MHz | 44.0 dB | 44.0 dB |
-| Worst | 40.1 dB | 40.6 dB | 38.5 dB | 39.1 dB |
+| 1 | 45.6 dB at 13.80 MHz | 45.8 dB at 9.20 MHz | 50.3 dB | 51.2 dB |
+| 2 | 50.6 dB at 39.56 MHz | 53.0 dB at 17.48 MHz | 50.9 dB | 52.5 dB |
+| 3 | 48.7 dB at 7.36 MHz | 50.5 dB at 22.08 MHz | 48.7 dB | 50.0 dB |
+| 4 | 44.9 dB at 13.80 MHz | 44.7 dB at 10.12 MHz | 44.6 dB | 44.5 dB |
+| 5 | 48.3 dB at 16.56 MHz | 49.1 dB at 10.12 MHz | 46.8 dB | 47.1 dB |
+| 6 | 41.8 dB at 19.32 MHz | 41.4 dB at 11.96 MHz | 40.3 dB | 39.4 dB |
+| 7 | 47.6 dB at 11.96 MHz | 49.7 dB at 10.12 MHz | 46.2 dB | 46.5 dB |
+| 8 | 39.9 dB at 7.36 MHz | 42.5 dB at 5.52 MHz | 39.6 dB | 42.2 dB |
+| 9 | 39.8 dB at 8.28 MHz | 41.3 dB at 5.52 MHz | 38.5 dB | 40.2 dB |
+| 10 | 44.5 dB at 6.44 MHz | 45.9 dB at 20.24 MHz | 44.3 dB | 45.7 dB |
+| 11 | 43.5 dB at 38.64 MHz | 43.2 dB at 22.08 MHz | 43.5 dB | 43.0 dB |
+| 12 | 49.5 dB at 11.96 MHz | 50.8 dB at 8.28 MHz | 48.7 dB | 50.0 dB |
+| 13 | 50.0 dB at 25.76 MHz | 46.0 dB at 13.80 MHz | 48.7 dB | 46.8 dB |
+| 14 | 46.0 dB at 32.20 MHz | 44.1 dB at 17.48 MHz | 46.1 dB | 44.0 dB |
+| 15 | 41.5 dB at 8.28 MHz | 43.2 dB at 7.36 MHz | 41.7 dB | 43.5 dB |
+| 16 | 51.3 dB at 17.48 MHz | 50.0 dB at 11.96 MHz | 52.0 dB | 50.6 dB |
+| 17 | 41.7 dB at 10.12 MHz | 43.2 dB at 6.44 MHz | 41.7 dB | 43.1 dB |
+| 18 | 39.2 dB at 25.76 MHz | 38.7 dB at 13.80 MHz | 39.2 dB | 38.7 dB |
+| 19 | 48.6 dB at 20.24 MHz | 47.7 dB at 11.96 MHz | 47.6 dB | 46.9 dB |
+| 20 | 44.9 dB at 25.76 MHz | 44.3 dB at 14.72 MHz | 44.9 dB | 44.3 dB |
+| Worst | 39.2 dB | 38.7 dB | 38.5 dB | 38.7 dB |
 
 The AC sweep of the model filter's rejection from 100 kHz to 100 MHz in both ranges, each harmonic of the transient and the transistor points are in `build/model/ripple.csv` for the plots.
 
@@ -147,27 +147,27 @@ The trim search chose the code of each process corner at 3.3 V and 27 C. The cod
 | sf | sf | typical | wcs | bcs |
 | fs | fs | typical | bcs | wcs |
 
-`make trim-hold JOBS=3` wrote this section with `python3 -m pudrix.trimhold record --jobs 3`. It ran `signoff sim pudrix/trimhold.toml trim_hold --corner trim_X --samples 0 -j 1 --out build/signoff/trimhold.X` for each process X, 3 at once, in 16.6 min of wall time. The runs trim_tt, trim_ss, trim_ff, trim_sf, trim_fs simulated the schematic of pudrix_bias, pudrix_buffer, pudrix_caps, pudrix_pins, with the extracted pudrix_gm. The source of a run is the commit that it started from, with the folders that differed from it and a digest of those changes.
+`make trim-hold JOBS=3` wrote this section with `python3 -m pudrix.trimhold record --jobs 3`. It ran `signoff sim pudrix/trimhold.toml trim_hold --corner trim_X --samples 0 -j 1 --out build/signoff/trimhold.X` for each process X, 3 at once, in 9.9 min of wall time. The runs trim_tt, trim_ss, trim_ff, trim_sf, trim_fs simulated the schematic of pudrix_bias, pudrix_buffer, pudrix_caps, pudrix_pins, with the extracted pudrix_gm. The source of a run is the commit that it started from, with the folders that differed from it and a digest of those changes.
 
 | Process | Wall time | Source |
 |---|---|---|
-| tt | 6.9 min | eb85c88 with uncommitted changes in pudrix (f426c07), and eb85c88 with uncommitted changes in pudrix (117bc78) at its end |
-| ss | 7.7 min | eb85c88 with uncommitted changes in pudrix (f426c07), and eb85c88 with uncommitted changes in pudrix (117bc78) at its end |
-| ff | 6.9 min | eb85c88 with uncommitted changes in pudrix (f426c07), and eb85c88 with uncommitted changes in pudrix (117bc78) at its end |
-| sf | 8.5 min | eb85c88 with uncommitted changes in pudrix (117bc78), and 175fa52 at its end |
-| fs | 9.8 min | eb85c88 with uncommitted changes in pudrix (117bc78), and 175fa52 at its end |
+| tt | 5.1 min | ff00674 |
+| ss | 5.9 min | ff00674 |
+| ff | 5.0 min | ff00674 |
+| sf | 4.3 min | ff00674 |
+| fs | 4.8 min | ff00674 |
 
 The Pudrix specification bounds the trimmed cutoff at 19.0 to 21.0 MHz in the 20 MHz range and 9.5 to 10.5 MHz in the 10 MHz range, and the group delay deviation at 3 % in both ranges (rows f3db_20, group_delay_20, f3db_10, group_delay_10). The last two columns say whether a corner held them at every supply and temperature. The worst cutoff error is taken against 20 or 10 MHz.
 
 | Process | Code | Range | Lowest cutoff | Highest cutoff | Worst cutoff error | Largest group delay deviation | Cutoff limits | Group delay limit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 20 MHz | 19.74 MHz at 3.0 V, -40 C | 20.31 MHz at 3.0 V, 125 C | +1.5 % | 0.76 % at 3.6 V, 125 C | held | held |
-| tt | 4 | 10 MHz | 9.94 MHz at 3.0 V, -40 C | 10.03 MHz at 3.6 V, 125 C | -0.6 % | 0.90 % at 3.6 V, 125 C | held | held |
-| ss | 6 | 20 MHz | 19.48 MHz at 3.0 V, -40 C | 20.00 MHz at 3.0 V, 125 C | -2.6 % | 1.08 % at 3.6 V, 125 C | held | held |
-| ss | 6 | 10 MHz | 9.76 MHz at 3.0 V, -40 C | 9.80 MHz at 3.6 V, 125 C | -2.4 % | 1.09 % at 3.6 V, 125 C | held | held |
-| ff | 1 | 20 MHz | 19.38 MHz at 3.0 V, -40 C | 19.95 MHz at 3.6 V, 125 C | -3.1 % | 0.58 % at 3.6 V, 125 C | held | held |
-| ff | 1 | 10 MHz | 9.81 MHz at 3.0 V, -40 C | 9.93 MHz at 3.6 V, 125 C | -1.9 % | 0.85 % at 3.6 V, 125 C | held | held |
-| sf | 1 | 20 MHz | 19.45 MHz at 3.0 V, -40 C | 20.12 MHz at 3.6 V, 125 C | -2.8 % | 0.63 % at 3.6 V, 125 C | held | held |
-| sf | 1 | 10 MHz | 9.84 MHz at 3.0 V, -40 C | 9.99 MHz at 3.6 V, 125 C | -1.6 % | 0.95 % at 3.6 V, 125 C | held | held |
-| fs | 7 | 20 MHz | 20.21 MHz at 3.0 V, -40 C | 20.67 MHz at 3.0 V, 125 C | +3.4 % | 0.91 % at 3.6 V, 125 C | held | held |
-| fs | 7 | 10 MHz | 10.14 MHz at 3.0 V, -40 C | 10.16 MHz at 3.3 V, 27 C | +1.6 % | 0.90 % at 3.6 V, 125 C | held | held |
+| tt | 4 | 20 MHz | 19.74 MHz at 3.0 V, -40 C | 20.21 MHz at 3.6 V, 125 C | -1.3 % | 0.76 % at 3.6 V, 125 C | held | held |
+| tt | 4 | 10 MHz | 9.94 MHz at 3.0 V, -40 C | 9.99 MHz at 3.6 V, 125 C | -0.6 % | 0.88 % at 3.6 V, 125 C | held | held |
+| ss | 7 | 20 MHz | 20.23 MHz at 3.0 V, -40 C | 20.62 MHz at 3.6 V, 125 C | +3.1 % | 1.05 % at 3.6 V, 125 C | held | held |
+| ss | 7 | 10 MHz | 10.08 MHz at 3.0 V, 125 C | 10.13 MHz at 3.6 V, -40 C | +1.3 % | 1.03 % at 3.6 V, 125 C | held | held |
+| ff | 1 | 20 MHz | 19.37 MHz at 3.0 V, -40 C | 19.91 MHz at 3.6 V, 125 C | -3.1 % | 0.61 % at 3.6 V, 125 C | held | held |
+| ff | 1 | 10 MHz | 9.81 MHz at 3.0 V, -40 C | 9.91 MHz at 3.6 V, 125 C | -1.9 % | 0.84 % at 3.6 V, 125 C | held | held |
+| sf | 1 | 20 MHz | 19.41 MHz at 3.0 V, -40 C | 20.05 MHz at 3.6 V, 125 C | -3.0 % | 0.62 % at 3.6 V, 125 C | held | held |
+| sf | 1 | 10 MHz | 9.82 MHz at 3.0 V, -40 C | 9.95 MHz at 3.6 V, 125 C | -1.8 % | 0.91 % at 3.6 V, 125 C | held | held |
+| fs | 6 | 20 MHz | 19.51 MHz at 3.0 V, -40 C | 19.81 MHz at 3.6 V, 125 C | -2.5 % | 0.95 % at 3.6 V, 125 C | held | held |
+| fs | 6 | 10 MHz | 9.75 MHz at 3.0 V, 125 C | 9.80 MHz at 3.6 V, -40 C | -2.5 % | 0.92 % at 3.6 V, 125 C | held | held |

@@ -82,7 +82,7 @@ make test       # tests of the measurement, trim and bench code
 
 | Target | Run | Results |
 |---|---|---|
-| `make crossings`, `make mismatch` | the benches at the seven crossings, and 20 mismatch samples of the trim and offset benches | `doc/crossings.md` |
+| `make crossings`, `make mismatch` | the benches at the seven crossings, and 20 mismatch samples of the trim and offset benches and of one cell's transconductance | `doc/crossings.md` |
 | `make trim-hold` | the trim code of five process corners held over supply and temperature | `doc/model.md` |
 | `make model-thd`, `make model-ripple` | THD against amplitude and buck ripple rejection on the behavioural model | `doc/model.md` |
 | `make noise-breakdown` | the output noise by device, schematic at typical | `doc/datasheet.md` |

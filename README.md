@@ -67,6 +67,8 @@ Every whole-IP transient is budgeted before it is written, because the tuning lo
 | pd | 12 us | 10 ns | 1.5 to 2 min |
 | startup | 40 us | 10 ns | 2 to 2.5 min |
 
+The last run of `.ci/run` on a clean clone, at commit c580589, took 1700 s of wall time.
+
 A lock of 20 us at a 0.5 ns step would take about 35 minutes a corner, so the tuning loop's bench needs a larger step between the clock's edges or a shorter record.
 
 ## Set-up

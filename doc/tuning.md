@@ -1,6 +1,6 @@
 # Automatic tuning
 
-The tuning loop sets the 6-bit code of the bias block's DAC so that the filter's cutoff follows the controller's clock. A master transconductor on the same BIAS1 and BIAS2 lines as the filter integrates a reference voltage vT onto a capacitor pair Cm for two clock periods, a comparator holds the result against k vT, and the logic steps the code shared by master and filter until the two are equal. The loop settles where gm / Cm_eff = k fclk / 4, so the cutoff depends only on the clock, the resistor ratio k and the capacitor ratio Cm_eff / C1. Without VDDD, or while the logic is in reset, the DAC runs at code 9 TRIM as in the trim mode.
+The tuning loop sets the 6-bit code of the bias block's DAC so that the filter's cutoff follows the controller's clock. A master transconductor on the same BIAS1 and BIAS2 lines as the filter integrates a reference voltage vT for two clock periods onto a capacitor pair Cm preset to -k vT, a comparator reads the sign of the result, and the logic steps the code shared by master and filter until the result is zero. The loop settles where gm / Cm_eff = k fclk / 4, so the cutoff depends only on the clock, the resistor ratio k and the capacitor ratio Cm_eff / C1. Without VDDD, or while the logic is in reset, the DAC runs at code 9 TRIM as in the trim mode.
 
 ```
  CLK, RSTN, AUTO (VDDD) --> pudrix_tune --> sg13g2 buffers --> pudrix_shift (up) --> phases, code
@@ -16,30 +16,30 @@ The master is one pudrix_gm, the drawn cell itself, at the filter cells' current
 
 | Part | Design |
 |---|---|
-| input chopper | sg13_hv NMOS switches give the master +vT in period 3, -vT in period 4 and both inputs at the string's centre otherwise |
-| output chopper | the outputs reach Cm straight in period 3 and crossed in period 4 |
+| input chopper | sg13_hv PMOS switches with their gates pulled to VSS, because every switched node sits near VCM (VDD - 0.9 V), where an NMOS has no overdrive at 3.0 V; they give the master +vT in period 3, -vT in period 4 and both inputs at the string's centre otherwise |
+| output chopper | the outputs reach Cm straight in period 3 and crossed in period 4, each driven by the same line as the input chopper's switches of that period |
 | dummy load | outside the window the outputs are shorted together and loaded by a capacitor pair equal to Cm to VSS, so the cell's common-mode loop stays closed at its designed load |
 | Cm | one cap_cmim to VSS a side, sized with the extracted master so that Cm + 2 Cp carries the chopper's charge |
-| reset and hold | periods 1 and 2 short both plates to VCM, period 5 leaves them floating for the comparator |
-| taps | one rppd string carries equal currents from a PMOS source and an NMOS sink, with its centre on VCM, so vT (25 mV) and k vT are a resistor ratio about VCM |
-| bias filter | an RC on the master's own taps of BIAS1 and BIAS2 keeps its switching off the filter's lines |
+| preset and hold | periods 1 and 2 preset the plates to VCM -/+ k vT (1 + h) / 2 or VCM -/+ k vT (1 - h) / 2 from the string, chosen by the level line, and period 5 leaves them floating for the comparator, which then reads zero at lock with one input pair |
+| taps | one rppd string carries equal currents from a PMOS source and an NMOS sink, with its centre on VCM, so vT (25 mV), k vT and h are resistor ratios about VCM; its current is large enough that a preset settles in the two periods |
+| bias filter | an RC of at most 0.1 us on the master's own taps of BIAS1 and BIAS2, so that a 16-code step settles within the one-slot wait, while it still keeps the sharpest switching edges off the filter's lines |
 
-The master stays biased in every mode but PD. k is chosen from the extracted master so that the loop settles at the code where the filter's cutoff at tt is 20 MHz.
+The master stays biased in every mode but PD. k is chosen from the extracted master so that the loop settles at the code where the filter's cutoff at tt is 20 MHz, near code 36, which leaves room for the process spread at both ends of the DAC.
 
 ## Sequence
 
-One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flop output on the rising edge of CLK and passes through identical sg13g2 buffers and up-shifters, so periods 3 and 4 are exactly one clock period each.
+One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flop output on the rising edge of CLK, passes through identical sg13g2 buffers and up-shifters, and is retimed on VDD by flip-flops on the falling edge of the up-shifted CLK, so every window edge comes from one clock edge through one shifter and periods 3 and 4 are exactly one clock period each. Each side of the window ends on the turn-off of identical switches.
 
 | Period | Master | Comparator |
 |---|---|---|
-| 1, 2 | Cm reset to VCM, outputs on the dummy load, input at centre | idle |
+| 1, 2 | Cm preset, outputs on the dummy load, input at centre | idle |
 | 3 | input +vT, outputs straight onto Cm | idle |
 | 4 | input -vT, outputs crossed onto Cm | idle |
 | 5 | Cm held | preamplifier settles |
 | 6 | Cm held | latch strobed |
 | 7, 8 | Cm held | decision and flag read by the logic |
 
-The comparator's inputs are swapped on every other decision and the logic undoes the swap. A built-in offset after the swap, set by a resistor ratio, then becomes a dead band of about 0.6 to 1.2 mV (0.6 to 1.2 code steps), so a settled loop sees alternating decisions rather than a limit cycle.
+The comparator's inputs are swapped on every other slot and the logic undoes the swap. The level line alternates every two slots between the presets k vT (1 + h) and k vT (1 - h), with k vT h equal to 0.6 of a code step (about 0.6 mV). Once locked, the logic votes over each group of four slots: down only if both slots at the upper preset say the charge is above it, up only if both at the lower preset say it is below. The dead band is then at least 0.6 of a step to each side whatever the comparator's offset, which only widens it, so a settled loop holds its code and makes no limit cycle.
 
 ## Logic
 
@@ -47,18 +47,18 @@ The comparator's inputs are swapped on every other decision and the logic undoes
 
 | State | Behaviour |
 |---|---|
-| reset | RSTN low or VDD not on: code = 9 TRIM, phases parked (reset on, window off), LOCK low, the selector gives the DAC the pins' code |
+| reset | RSTN low, VDD not on or VDDD not good: code = 9 TRIM, phases parked (preset on, window off), LOCK low, the selector gives the DAC the pins' code until 4 slots after the reset is released |
 | wait | after RSTN, AUTO or PD edges and VDD power-on, 4 decision slots (1.6 us) with the phases parked; after every code change, one slot |
 | search | from code 32, one bit a decision, most significant first |
-| track | before LOCK, each decision steps the code, the step doubling up to 8 while the direction repeats until the first reversal and halving at each reversal after it; LOCK rises at a reversal with a step of one |
-| locked | each decision adds or takes one from an accumulator of range +/- 4, and the code steps by one only when it saturates, after which it is cleared |
-| hold | AUTO low or PD high: code held, phases parked, LOCK low; on return the logic waits, then tracks from the held code |
+| track | after the search, each decision steps the code, the step doubling up to 8 while the direction repeats until the first reversal and halving at each reversal after it; LOCK rises at a reversal with a step of one |
+| locked | each vote of four slots adds or takes one from an accumulator of range +/- 4, and the code steps by one only when it saturates, after which it is cleared |
+| hold | AUTO low or PD high: code held, phases parked, LOCK low; on return the logic waits, then resumes the locked votes if it was locked, with LOCK again after the first vote, or the tracking otherwise |
 
 A decision whose flag shows Cm out of swing, or that the clock-loss detector marks, is dropped and the slot repeats.
 
 ## Shifters and selector
 
-pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the code, the phases and the selector line, each with a pull-down that holds it at its parked value when VDDD is absent. The down-shifters are sg13_hv NMOS pulling a VDDD node against a PMOS load, so without VDD they read high, which the logic's inputs treat as VDD not on. A VDDD detector on VDD parks the phases and sets the selector to 9 TRIM when VDDD is below about 0.8 V. The VDD power-on signal rises once the bias block's IE1 line carries current. The clock-loss detector is an up-shifted CLK refreshing a timer of about 100 ns; when it runs out, Cm is reset and a flag is held until the next reset phase.
+pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the code, the phases, the selector line and CLK, each held at its parked value when VDDD is absent, and the flip-flops that retime the phases. The down-shifters read high without VDD, which the logic treats as VDD not on. A VDDD detector on VDD, at about 1.0 V with hysteresis, parks the phases and sets the selector to 9 TRIM while VDDD is low, and its result and a self-biased VDD level detector together give the logic's power-on reset, so PD does not reset the code. The clock-loss detector is the up-shifted CLK refreshing a timer of about 100 ns; when it runs out, Cm is preset and a flag is held until the next preset phase. CLK reaches the up-shifter through a kit AND gate with PD, so the shifter does not toggle in power-down.
 
 ## Pins added
 

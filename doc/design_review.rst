@@ -389,3 +389,100 @@ built yet.
        and the master's bias taps are filtered locally.
      - Row spur_uv, at typical and in a mismatch sample with a large offset.
      - not built yet
+
+Review of the tuning design
+---------------------------
+
+The design of the tuning loop as it was about to be built (the Automatic tuning document) was read
+with the specification by one reviewer who had no part in it, by hand calculation and with no
+simulation. The reviewer confirmed the DAC arithmetic, the swing of the integrated charge, a lock
+of 15.2 us at worst with a wrong first decision, the IE1 loop's settling and the wake inside the
+waits, the chopping on rising edges only, hold leakage and kT/C far below one code, the mismatch
+budget of 4.0 % against the specification's 5 %, and the down-shifters' safe level without VDD.
+Each case below changed the design before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - NMOS switches at VCM, 2.1 V at a 3.0 V supply, have almost no overdrive, so the choppers,
+       the preset and the comparator's swap do not close at slow_cold.
+     - high
+     - Every switch at a node near VCM is an sg13_hv PMOS with its gate taken to VSS, and the
+       comparator's input pair is NMOS.
+     - Rows tuned_f3db_20 and tuned_f3db_10 at slow_cold.
+     - not built yet
+   * - U2
+     - A dead band made by the comparator's own offset can be narrower than one code step, which
+       gives a two-code limit cycle of about 250 kHz and a line of about 640 uV at the output.
+     - high
+     - The presets alternate at k vT (1 + h) and k vT (1 - h) with k vT h at 0.6 of a code step,
+       and once locked the logic steps only when both slots at one preset agree, so the dead
+       band is at least 0.6 of a step to each side whatever the comparator's offset.
+     - The logic bench's no-dither case over comparator offsets of plus and minus 1.5 steps, and
+       row spur_uv.
+     - not built yet
+   * - U3
+     - A power-on signal taken from the IE1 current falls in power-down, so the logic resets and the
+       code is lost, and relocking takes longer than the wake limit.
+     - high
+     - The VDD power-on detector is self-biased and stays on in power-down.
+     - The logic bench's PD cases, and rows wake and pd_current.
+     - not built yet
+   * - U4
+     - A local bias filter slow enough to stop the master's switching leaves a 16-code search step
+       unsettled after the one-slot wait.
+     - medium
+     - The filter's time constant is at most 0.1 us.
+     - Row tuned_f3db_20 at slow_cold and row spur_uv.
+     - not built yet
+   * - U5
+     - Unequal delays of the up-shifters and of the input and output choppers make the window
+       differ from two clock periods by 1 % of cutoff a nanosecond.
+     - medium
+     - The phases are retimed on VDD by flip-flops on one edge of the up-shifted CLK, and one line
+       drives both choppers of a period.
+     - Rows tuned_f3db_20 and tuned_f3db_10 at every corner.
+     - not built yet
+   * - U6
+     - A comparator that subtracts two 215 mV differences loses its gain or puts a pair's gain
+       ratio into k.
+     - medium
+     - The plates are preset to minus k vT from the tap string, so the comparator reads zero at
+       lock with one input pair, and k stays a resistor ratio.
+     - Rows tuned_f3db_20 and tuned_f3db_10.
+     - not built yet
+   * - U7
+     - With VDD up and VDDD late the logic's flip-flops start unknown and can raise LOCK with a
+       random code.
+     - medium
+     - A VDDD detector at about 1.0 V with hysteresis joins the VDD power-on signal as the logic's
+       reset, and the selector keeps 9 TRIM until 4 slots after the reset is released.
+     - The sequence bench's VDDD-late case and the logic's reset test.
+     - not built yet
+   * - U8
+     - A return from AUTO low or PD restarts the doubling tracking, so decisions taken while the
+       bias recovers move the code by up to 7 steps.
+     - medium
+     - A loop that was locked resumes the locked votes from the held code.
+     - The logic bench's return cases with a lagging master.
+     - not built yet
+   * - U9
+     - The clock's up-shifter keeps toggling in power-down and takes several microamperes.
+     - low
+     - CLK reaches the up-shifter through a kit AND gate with PD.
+     - Row pd_current with CLK running.
+     - not built yet
+   * - U10
+     - A k from the plan's round numbers puts the tuned code near 52, about 10 codes from the top.
+     - low
+     - k is set on the extracted master so that the loop settles near code 36 at tt.
+     - Figure tune.code at every corner, at least 4 codes from either end.
+     - not built yet

@@ -454,3 +454,46 @@ def rational_error(freq, response, numerator, denominator, low, high, reference)
     fitted = rational_response(f[band], numerator, denominator, reference)
     floor = RATIONAL_FLOOR * np.max(np.abs(h[band]))
     return float(np.max(np.abs(fitted - h[band]) / (np.abs(h[band]) + floor)))
+
+
+
+
+def largest_line(time, signal, low, high, record_points=16384, exact_bins=6):
+    """Peak amplitude and frequency of the largest spectral line between low and high.
+
+    Each frequency on a grid of an eighth of 1/T is fitted as a sine and a cosine together with an
+    offset and a slope. Below exact_bins / T the fit is solved in full, so a line reads true with
+    one or two periods in the record and a drift does not leak into it. Above, the basis is close
+    to orthogonal and a zero-padded FFT gives the same fit. A second line leaks into the fit at
+    about 1/(pi n) of its amplitude at n bins away."""
+    t, y = _xy(time, signal, "time", "signal", False, min_len=16)
+    low, high = _num(low, "low"), _num(high, "high")
+    if not 0 < low < high:
+        raise MeasureError(f"band {low:g} to {high:g} is not a positive, rising pair")
+    length = t[-1] - t[0]
+    if length * low < 1:
+        raise MeasureError(f"record of {length:.3g} s is shorter than one period of {low:g} Hz")
+    if record_points < 4 * high * length:
+        raise MeasureError(f"{record_points} points cannot sample {high:g} Hz over {length:.3g} s")
+    grid = np.linspace(0, length, record_points)
+    samples = np.interp(grid + t[0], t, y)
+    trend, _ = np.linalg.qr(np.column_stack([np.ones_like(grid), grid / length]))
+    residual = samples - trend @ (trend.T @ samples)
+    frequencies = np.arange(low, high + 1 / (16 * length), 1 / (8 * length))
+
+    near = frequencies < exact_bins / length
+    angle = 2 * np.pi * np.outer(grid, frequencies[near])
+    sine, cosine = (basis - trend @ (trend.T @ basis) for basis in (np.sin(angle), np.cos(angle)))
+    ss, cc, sc = (sine * sine).sum(0), (cosine * cosine).sum(0), (sine * cosine).sum(0)
+    ys, yc = residual @ sine, residual @ cosine
+    determinant = ss * cc - sc * sc
+    exact = np.hypot((ys * cc - yc * sc) / determinant, (yc * ss - ys * sc) / determinant)
+
+    step = grid[1] - grid[0]
+    padded = np.fft.rfft(residual, 8 * record_points)
+    bins = np.fft.rfftfreq(8 * record_points, step)
+    far = np.interp(frequencies[~near], bins, 2 * np.abs(padded) / record_points)
+
+    amplitude = np.concatenate([exact, far])
+    peak = int(np.argmax(amplitude))
+    return float(amplitude[peak]), float(frequencies[peak])

@@ -35,13 +35,17 @@ def moved(text, vdd, temp):
     return text
 
 
-DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDD 0 pudrix"
+DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD 0 pudrix"
 
 
-def top(title, header_text, code, range_high, lines, dut=DUT, powered=True):
+TRIM_MODE = ["VVDDD VDDD 0 {vddd}", "VCLK CLKDRIVE 0 0", "VRSTN RSTNDRIVE 0 0", "VAUTO AUTODRIVE 0 0"]
+
+
+def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logic=TRIM_MODE):
     """A deck of the whole IP in its harness, with static pins and the bench's own sources and control lines.
 
-    With range_high None the bench drives RANGEDRIVE itself, and with powered False PDDRIVE."""
+    With range_high None the bench drives RANGEDRIVE itself, and with powered False PDDRIVE. The
+    logic's pins hold it in reset with VDDD up unless the bench gives their sources in logic."""
     if code not in range(8):
         raise BenchError(f"trim code {code} is not 0 to 7")
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -49,16 +53,42 @@ def top(title, header_text, code, range_high, lines, dut=DUT, powered=True):
         title,
         header_text,
         f".include {environment('NETLIST')}",
-        f".include {ROOT}/circuits/pudrix.spice",
+        top_level(),
         f".include {ROOT}/benches/harness.spice",
         dut,
         "VDD VDD 0 {vdd}",
         *([] if range_high is None else [f"VRANGE RANGEDRIVE 0 {{{int(range_high)}*vdd}}"]),
         *(["VPD PDDRIVE 0 0"] if powered else []),
+        *logic,
         *[f"VTRIM{bit} TRIMDRIVE{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)],
         *lines,
         ".end",
     ])
+
+
+def top_level():
+    """The top level with the logic's file inlined and its paths filled in, as signoff does for a deck."""
+    text = (ROOT / "circuits/pudrix.spice").read_text()
+    logic = (ROOT / "circuits/pudrix_tune.spice").read_text()
+    logic = logic.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", environment_path("PDK_ROOT"))
+    text, count = re.subn(r"(?m)^\.include pudrix_tune\.spice$", lambda _: logic, text)
+    if count != 1:
+        raise BenchError("the top level does not include the logic's file once")
+    return text
+
+
+def written_top_level():
+    """The top level as top_level() gives it, written into the run's folder for a deck to include."""
+    path = folder() / "pudrix_top.spice"
+    path.write_text(top_level())
+    return path
+
+
+def environment_path(name):
+    try:
+        return os.environ[name]
+    except KeyError:
+        raise BenchError(f"{name} is not set") from None
 
 
 def folder():

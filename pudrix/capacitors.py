@@ -3,10 +3,11 @@ import math
 import re
 from pathlib import Path
 
-from pudrix import kit, measure
+from pudrix import bench, kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("pudrix_gm", "pudrix_caps", "pudrix_bias", "pudrix_buffer", "pudrix_pins")
+BLOCKS = ("pudrix_gm", "pudrix_caps", "pudrix_bias", "pudrix_buffer", "pudrix_pins", "pudrix_shift", "pudrix_master",
+          "pudrix_comparator")
 LADDER = (1.4631, 0.8427, 0.2926)
 TARGET = 20e6
 
@@ -82,12 +83,16 @@ def deck(title, body, parameters="", harness=True, transconductor=None):
         paths["pudrix_gm"] = Path(transconductor).resolve()
     cells = [f".include {path}" for path in paths.values()]
     fixture = [f".include {ROOT}/benches/harness.spice"] if harness else []
-    return "\n".join([title, *kit.model_lines("tt"), ".temp 27", ".param vdd=3.3", parameters,
+    return "\n".join([title, *kit.model_lines("tt"), ".temp 27", ".param vdd=3.3", ".param vddd=1.2", parameters,
                       ".options method=gear reltol=1e-4 rshunt=1e10", *cells, *fixture, body, ".end"])
 
 
 FILTER = STATIC + """
-XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDD 0 pudrix
+XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD 0 pudrix
+VVDDD VDDD 0 {vddd}
+VCLK CLKDRIVE 0 0
+VRSTN RSTNDRIVE 0 0
+VAUTO AUTODRIVE 0 0
 VSP SP CM dc 0 ac 0.5
 VSN SN CM dc 0 ac -0.5
 .control
@@ -122,7 +127,10 @@ def main(transconductor=None):
     rows = {int(row[0]): row[1:] for row in kit.values(log, "nodes")}
     sweeps = Path("build/capacitors/filter/filter.txt")
     sweeps.unlink(missing_ok=True)
-    kit.run(deck("whole filter at code 4", FILTER + f".include {ROOT}/circuits/pudrix.spice", transconductor=transconductor),
+    top = Path("build/capacitors/pudrix_top.spice")
+    top.parent.mkdir(parents=True, exist_ok=True)
+    top.write_text(bench.top_level())
+    kit.run(deck("whole filter at code 4", FILTER + f".include {top.resolve()}", transconductor=transconductor),
             sweeps.parent)
     sweeps = measure.read_wrdata_blocks(sweeps, ["output"], 2)
     cutoffs = [measure.cutoff(sweep["scale"], sweep["output"]) for sweep in sweeps]

@@ -50,7 +50,7 @@ def psrr_deck(header_text, top=None, ports=(), subcircuit="pudrix", supply=None,
     A top level, more ports on its instance, a supply, more lines and a control block can each take the place of the
     bench's own, and every control block ends by printing a drawn emitter area and the operating point's output offset."""
     title, body = (ROOT / "benches/psrr.sp").read_text().split("\n", 1)
-    circuits = top or ROOT / "circuits/pudrix.spice"
+    circuits = top or bench.written_top_level()
     body, includes = re.subn(r"(?m)^\.include (\.\./circuits/pudrix\.spice|harness\.spice)$",
                              lambda include: f".include {circuits if 'circuits' in include[1] else ROOT / 'benches/harness.spice'}",
                              body)
@@ -158,7 +158,7 @@ def figures():
     corner = bench.header()
     tones = spectrum()
     folder = bench.folder()
-    top = (ROOT / "circuits/pudrix.spice").read_text()
+    top = bench.top_level()
 
     # the psrr bench's own netlist, whose parts differ from the rest under the same seed
     bench.run(psrr_deck(corner), "psrr")

@@ -41,11 +41,12 @@ DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK 
 TRIM_MODE = ["VVDDD VDDD 0 {vddd}", "VCLK CLKDRIVE 0 0", "VRSTN RSTNDRIVE 0 0", "VAUTO AUTODRIVE 0 0"]
 
 
-def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logic=TRIM_MODE):
+def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logic=TRIM_MODE, tune=None):
     """A deck of the whole IP in its harness, with static pins and the bench's own sources and control lines.
 
     With range_high None the bench drives RANGEDRIVE itself, and with powered False PDDRIVE. The
-    logic's pins hold it in reset with VDDD up unless the bench gives their sources in logic."""
+    logic's pins hold it in reset with VDDD up unless the bench gives their sources in logic, and tune
+    can hold a subcircuit that takes the logic's place."""
     if code not in range(8):
         raise BenchError(f"trim code {code} is not 0 to 7")
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -53,7 +54,7 @@ def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logi
         title,
         header_text,
         f".include {environment('NETLIST')}",
-        top_level(),
+        top_level(tune),
         f".include {ROOT}/benches/harness.spice",
         dut,
         "VDD VDD 0 {vdd}",
@@ -66,10 +67,11 @@ def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logi
     ])
 
 
-def top_level():
-    """The top level with the logic's file inlined and its paths filled in, as signoff does for a deck."""
+def top_level(tune=None):
+    """The top level with the logic's file inlined and its paths filled in, as signoff does for a deck,
+    or with the subcircuit tune in the logic's place."""
     text = (ROOT / "circuits/pudrix.spice").read_text()
-    logic = (ROOT / "circuits/pudrix_tune.spice").read_text()
+    logic = tune or (ROOT / "circuits/pudrix_tune.spice").read_text()
     logic = logic.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", environment_path("PDK_ROOT"))
     text, count = re.subn(r"(?m)^\.include pudrix_tune\.spice$", lambda _: logic, text)
     if count != 1:

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from pudrix import spur
 from pudrix.measure import MeasureError, largest_line
 
 LENGTH = 11.2e-6
@@ -50,3 +51,34 @@ def test_garbled_input_fails():
         largest_line(TIME, signal[:-5], 100e3, 40e6)
     with pytest.raises(MeasureError):
         largest_line(TIME, lines((1e-4, 1e6)), 40e6, 100e3)
+
+
+def record(line, lock_at=5e-6, stop=16e-6, lock_falls=None, code_steps=()):
+    time = np.linspace(0, stop, 60001)
+    lock = np.where(time >= lock_at, 1.2, 0.0)
+    if lock_falls is not None:
+        lock[time >= lock_falls] = 0.0
+    data = {"scale": time, "rstn": np.full(time.size, 1.2), "auto": np.full(time.size, 1.2), "lock": lock,
+            "output": 0.02 + line * np.sin(2 * np.pi * 1.25e6 * time)}
+    code = np.full(time.size, 36)
+    for at in code_steps:
+        code = np.where(time >= at, code + 1, code)
+    for bit in range(6):
+        data[f"code{bit}"] = 3.3 * ((code >> bit) & 1)
+    return data
+
+
+def test_the_spur_reads_the_line_after_lock_and_counts_code_changes():
+    amplitude, frequency, changes = spur.spur(record(60e-6, code_steps=[9e-6]), 3.3)
+    assert amplitude == pytest.approx(60e-6, rel=0.03) and frequency == pytest.approx(1.25e6, rel=0.05)
+    assert changes == 1
+    assert spur.spur(record(60e-6, code_steps=[2e-6]), 3.3)[2] == 0
+
+
+def test_a_spur_record_that_is_short_or_unlocked_fails():
+    with pytest.raises(MeasureError):
+        spur.spur(record(60e-6, stop=12e-6), 3.3)
+    with pytest.raises(MeasureError):
+        spur.spur(record(60e-6, lock_falls=10e-6), 3.3)
+    with pytest.raises(MeasureError):
+        spur.spur(record(60e-6, lock_at=20e-6), 3.3)

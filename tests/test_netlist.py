@@ -52,9 +52,22 @@ def test_trim_point_header(tmp_path, monkeypatch):
 
 def test_trim_bits_and_range(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/kit")
     deck = bench.top("title", "", 5, True, [])
     assert "VTRIM0 TRIMDRIVE0 0 {1*vdd}" in deck and "VTRIM1 TRIMDRIVE1 0 {0*vdd}" in deck
     assert "VTRIM2 TRIMDRIVE2 0 {1*vdd}" in deck and "VRANGE RANGEDRIVE 0 {1*vdd}" in deck
     assert "VRANGE" not in bench.top("title", "", 5, None, [])
     with pytest.raises(bench.BenchError):
         bench.top("title", "", 8, False, [])
+
+
+def test_the_top_level_takes_the_logic_with_its_paths_or_a_stand_in(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = bench.top_level()
+    assert "/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in text
+    assert f'sim_args=["{bench.ROOT}/build/rtl/pudrix_tune.vvp"]' in text and "$ROOT" not in text
+    stand_in = bench.top_level(".subckt pudrix_tune A VSS\n.ends pudrix_tune\n")
+    assert ".subckt pudrix_tune A VSS" in stand_in and "d_cosim" not in stand_in
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(bench.BenchError):
+        bench.top_level()

@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SAMPLES ?= 20
 
-.PHONY: test signoff tables capacitors sim layout layout-png model crossings mismatch trim-hold model-thd model-ripple noise-breakdown plots
+.PHONY: test signoff tables capacitors sim layout layout-png model crossings mismatch trim-hold model-thd model-ripple noise-breakdown plots rtl
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +20,13 @@ capacitors:
 
 sim: model
 	signoff sim signoff/pudrix.toml $(BENCH) --corner $(CORNER)
+
+# the tuning logic for d_cosim
+rtl: build/rtl/pudrix_tune.vvp
+
+build/rtl/pudrix_tune.vvp: rtl/pudrix_tune.sv rtl/pudrix_tune_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s pudrix_tune_cosim $^
 
 layout:
 	$(PYTHON) layout/pudrix_gm.py

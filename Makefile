@@ -8,7 +8,7 @@ SAMPLES ?= 20
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
+signoff: layout model rtl
 	status=0; for configuration in signoff/pudrix_gm.toml signoff/pudrix.toml; do signoff run $$configuration || status=1; done; exit $$status
 
 tables:
@@ -18,7 +18,7 @@ tables:
 capacitors:
 	$(PYTHON) -m pudrix.capacitors $(if $(TRANSCONDUCTOR),--transconductor $(TRANSCONDUCTOR))
 
-sim: model
+sim: model rtl
 	signoff sim signoff/pudrix.toml $(BENCH) --corner $(CORNER)
 
 # the tuning logic for d_cosim

@@ -50,7 +50,7 @@ The comparator's inputs are swapped on every other slot and the logic undoes the
 | reset | RSTN low, VDD not on or VDDD not good: code = 9 TRIM, phases parked (preset on, window off), LOCK low, the selector gives the DAC the pins' code until 4 slots after the reset is released |
 | wait | after RSTN, AUTO or PD edges and VDD power-on, 4 decision slots (1.6 us) with the phases parked; after every code change, one slot |
 | search | from code 32, one bit a decision, most significant first |
-| track | after the search, each decision steps the code, the step doubling up to 8 while the direction repeats until the first reversal and halving at each reversal after it; LOCK rises at a reversal with a step of one |
+| track | after the search, each decision steps the code, the step doubling up to 8 while the direction repeats until the first reversal and halving at each reversal after it; once the step is one, a decision taken at the preset beyond its own direction (up at the upper preset, down at the lower) holds the code, and LOCK rises when two such decisions in turn disagree, which finds the code inside the votes' dead band |
 | locked | each vote of four slots adds or takes one from an accumulator of range +/- 4, and the code steps by one only when it saturates, after which it is cleared |
 | hold | AUTO low or PD high: code held, phases parked, LOCK low; on return the logic waits, then resumes the locked votes if it was locked, with LOCK again after the first vote, or the tracking otherwise |
 

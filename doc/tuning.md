@@ -28,7 +28,7 @@ The master stays biased in every mode but PD. k is chosen from the extracted mas
 
 ## Sequence
 
-One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flop output on the rising edge of CLK, passes through identical sg13g2 buffers and up-shifters, and is retimed on VDD by flip-flops on the falling edge of the up-shifted CLK, so every window edge comes from one clock edge through one shifter and periods 3 and 4 are exactly one clock period each. Each side of the window ends on the turn-off of identical switches.
+One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flop output on the rising edge of CLK and passes through identical sg13g2 buffers and up-shifters. A window line's switches close on the rising edge of its up-shifter's true output and open on the rising edge of its complement, which are the same transition of a symmetric latch, and drivers with equal rise and fall take both to the switch gates. Periods 3 and 4 are then one clock period each to within the mismatch of two drivers. No stage on VDD runs on the clock itself, so the clock costs no current in power-down and the transistor-level benches resolve only the phase edges.
 
 | Period | Master | Comparator |
 |---|---|---|
@@ -58,7 +58,7 @@ A decision whose flag shows Cm out of swing, or that the clock-loss detector mar
 
 ## Shifters and selector
 
-pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the code, the phases, the selector line and CLK, each held at its parked value when VDDD is absent, and the flip-flops that retime the phases. The down-shifters read high without VDD, which the logic treats as VDD not on. A VDDD detector on VDD, at about 1.0 V with hysteresis, parks the phases and sets the selector to 9 TRIM while VDDD is low, and its result and a self-biased VDD level detector together give the logic's power-on reset, so PD does not reset the code. The clock-loss detector is the up-shifted CLK refreshing a timer of about 100 ns; when it runs out, Cm is preset and a flag is held until the next preset phase. CLK reaches the up-shifter through a kit AND gate with PD, so the shifter does not toggle in power-down.
+pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the code, the phases and the selector line, each held at its parked value when VDDD is absent. The down-shifters read high without VDD, which the logic treats as VDD not on. A VDDD detector on VDD, at about 1.0 V with hysteresis, parks the phases and sets the selector to 9 TRIM while VDDD is low, and its result and a self-biased VDD level detector together give the logic's power-on reset, so PD does not reset the code. The clock-loss detector times the integration window, which a stopped clock leaves open: a BIAS2 current charges a capacitor while WINDOWP or WINDOWN is high and the preset empties it, and a window longer than about 1.5 periods sets the flag, presets Cm and holds until the next preset phase. A clock that stops outside the window leaves Cm preset or held, and a hold droops by about 26 uV in 200 ns, so only a stop of many microseconds in the hold can spoil one decision, which the locked votes absorb.
 
 ## Pins added
 

@@ -7,9 +7,9 @@ XDUT CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL
 + PRESET PRESETB WINDOWP WINDOWPB WINDOWN WINDOWNB STROBE STROBEB SWAP SWAPB LEVEL LEVELB
 + DECISIONL FLAGL LOSTL TRIML0 TRIML1 TRIML2 PDL VDDLOWL BIAS2 VDDD VDD 0 pudrix_shift
 
-* The detectors' thresholds come from slow DC sweeps. The transient is one timeline: VDD rises
-* alone, then VDDD, then the clock runs the sequence and stops once for 300 ns, then power-down,
-* then VDDD falls and returns, then VDD falls.
+* The detectors' thresholds come from slow DC sweeps. The transient runs one timeline, in which VDD
+* rises alone, then VDDD, then the clock runs the sequence and stops once for 300 ns, then
+* power-down, then VDDD falls and returns, then VDD falls.
 .param ramp=10u
 .param vddup={ramp} vdddstart=14u vdddup={vdddstart+ramp}
 .param start=27u stop=29u restart=29.3u finish=29.6u
@@ -51,7 +51,7 @@ VCODE3 CODEL3 0 0
 VCODE4 CODEL4 0 0
 VCODE5 CODEL5 0 pwl(0 0 {start} 0 {start+edge} {vddd} {finish} {vddd} {finish+edge} 0)
 
-* pins' code 9 TRIM for trim code 5, 45 = 101101, on VDD
+* code 45 from the pins, which is 9 TRIM at trim code 5
 BTRIM0 TRIMCODE0 0 v=v(VDD)
 BTRIM1 TRIMCODE1 0 v=0
 BTRIM2 TRIMCODE2 0 v=v(VDD)
@@ -66,7 +66,7 @@ BFLAG FLAG 0 v=0
 VPDRAW pd_raw 0 pwl(0 0 {sleep} 0 {sleep+edge} 1 {wake} 1 {wake+edge} 0)
 BPD POWERDOWN 0 v=v(VDD)*v(pd_raw)
 
-* loads: switch gates on the phases, 32 DAC gates on each code line, logic inputs on VDDD
+* switch gates on the phases, 32 DAC gates on each code line, logic inputs on VDDD
 CPRESET PRESET 0 0.2p
 CPRESETB PRESETB 0 0.2p
 CWINDOWP WINDOWP 0 0.2p

@@ -6,7 +6,7 @@ import numpy as np
 
 from pudrix import measure
 
-# the bench's timeline, as benches/shift.sp sets it
+# the bench deck's timeline
 VDDD_ABSENT = 13.5e-6
 START, STOP, RESTART, FINISH = 27e-6, 29e-6, 29.3e-6, 29.6e-6
 PERIOD = 50e-9
@@ -27,7 +27,7 @@ LEVELS = ["vdd", "vddd",
 VDD_OUTPUTS = LEVELS[2:26]
 VDDD_OUTPUTS = LEVELS[26:]
 
-# pins' code 45 on TRIMCODE while VDDD is absent; every VDDD output reads high without VDD
+# the pins' code and the parked phases while VDDD is absent
 TRIM_CODE = 45
 PARKED = {"PRESET": 1, "WINDOWP": 0, "WINDOWN": 0, "STROBE": 0, "SWAP": 0, "LEVEL": 0}
 
@@ -107,7 +107,7 @@ def timing(data):
     decision_fall = delay(time, data["decision"], vdd / 2, data["decision_out"], vddd / 2, -1, -1, *window)
     yield "down_ns", max(decision_rise, decision_fall) * 1e9
 
-    # clock loss: set after the last falling edge, held until the clock runs and the next preset is retimed
+    # clock loss, set after the last falling edge and held until the next preset is retimed
     last = crossings(time, data["clock"], vddd / 2, -1, STOP - PERIOD, RESTART)
     if last.size == 0:
         raise measure.MeasureError("no clock edge before the stop")

@@ -45,8 +45,8 @@ XPINS RANGE TRIM0 TRIM1 TRIM2 PD RANGEON SWITCHON TRIMCODE0 TRIMCODE1 TRIMCODE2 
 
 * tuning loop
 XTUNE CLK RSTN AUTO PDL TRIML0 TRIML1 TRIML2 VDDLOWL DECISIONL FLAGL LOSTL
-+ CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL LOCK CLKL VDDD VSS pudrix_tune
-XSHIFT CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL CLKL
++ CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL LOCK VDDD VSS pudrix_tune
+XSHIFT CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL
 + TRIMCODE0 TRIMCODE1 TRIMCODE2 TRIMCODE3 TRIMCODE4 TRIMCODE5 DECISION FLAG POWERDOWN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5
 + PRESET PRESETB WINDOWP WINDOWPB WINDOWN WINDOWNB STROBE STROBEB SWAP SWAPB LEVEL LEVELB

@@ -7,7 +7,7 @@
 .model pudrix_tune_output dac_bridge(out_low=0 out_high={vddd} t_rise=0.1n t_fall=0.1n)
 
 .subckt pudrix_tune CLK RSTN AUTO PDL TRIML0 TRIML1 TRIML2 VDDLOWL DECISIONL FLAGL LOSTL
-+ CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL LOCK CLKL VDDD VSS
++ CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL LOCK VDDD VSS
 
 * logic
 AIN [CLK RSTN AUTO PDL TRIML2 TRIML1 TRIML0 VDDLOWL DECISIONL FLAGL LOSTL]
@@ -33,8 +33,5 @@ XBCODE3 CODEL3 code3 VDDD VSS sg13g2_buf_2
 XBCODE2 CODEL2 code2 VDDD VSS sg13g2_buf_2
 XBCODE1 CODEL1 code1 VDDD VSS sg13g2_buf_2
 XBCODE0 CODEL0 code0 VDDD VSS sg13g2_buf_2
-
-* clock to the shifters, stopped in power-down
-XGCLK CLKL PDL CLK VDDD VSS sg13g2_nor2b_1
 
 .ends pudrix_tune

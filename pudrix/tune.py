@@ -31,11 +31,11 @@ def frozen(code):
     bits = [(code >> bit) & 1 for bit in range(tuning.BITS)]
     return "\n".join([
         ".subckt pudrix_tune CLK RSTN AUTO PDL TRIML0 TRIML1 TRIML2 VDDLOWL DECISIONL FLAGL LOSTL",
-        "+ CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL LOCK CLKL VDDD VSS",
+        "+ CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL LOCK VDDD VSS",
         *[f"VCODE{bit} CODEL{bit} VSS {{{level}*vddd}}" for bit, level in enumerate(bits)],
         "VPRESET PRESETL VSS {vddd}", "VWINDOWP WINDOWPL VSS 0", "VWINDOWN WINDOWNL VSS 0", "VSTROBE STROBEL VSS 0",
         "VSWAP SWAPL VSS 0", "VLEVEL LEVELL VSS 0", "VSELECT SELECTL VSS {vddd}", "VLOCK LOCK VSS {vddd}",
-        "VCLKL CLKL VSS 0", ".ends pudrix_tune", ""])
+        ".ends pudrix_tune", ""])
 
 
 def locked(header_text, name="tune", logic=None, lines=()):

@@ -1,5 +1,6 @@
 Pudrix function, supply ramp, automatic tuning, then 2 MHz and 80 MHz tones once LOCK is high, 20 MHz range
 .include ../circuits/pudrix.spice
+.include ../circuits/pudrix_tune.spice
 .include harness.spice
 XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD 0 pudrix
 

@@ -1,5 +1,6 @@
 Pudrix supply rejection, 50 mV at 2 MHz on VDD, both ranges, one mismatch sample
 .include ../circuits/pudrix.spice
+.include logic_in_reset.spice
 .include harness.spice
 XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD 0 pudrix
 

@@ -1,5 +1,6 @@
 Pudrix start-up, VDD from 0 in 10 us, then the tuning released
 .include ../circuits/pudrix.spice
+.include ../circuits/pudrix_tune.spice
 .include harness.spice
 XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD 0 pudrix
 

@@ -1,5 +1,3 @@
-.include pudrix_tune.spice
-
 .subckt pudrix INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD VSS
 
 * node 1

@@ -41,12 +41,13 @@ DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK 
 TRIM_MODE = ["VVDDD VDDD 0 {vddd}", "VCLK CLKDRIVE 0 0", "VRSTN RSTNDRIVE 0 0", "VAUTO AUTODRIVE 0 0"]
 
 
-def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logic=TRIM_MODE, tune=None):
+def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logic=TRIM_MODE, tune=None,
+        supply="VDD VDD 0 {vdd}"):
     """A deck of the whole IP in its harness, with static pins and the bench's own sources and control lines.
 
     With range_high None the bench drives RANGEDRIVE itself, and with powered False PDDRIVE. The
     logic's pins hold it in reset with VDDD up unless the bench gives their sources in logic, and tune
-    can hold a subcircuit that takes the logic's place."""
+    can hold the logic's subcircuit in place of its reset stand-in."""
     if code not in range(8):
         raise BenchError(f"trim code {code} is not 0 to 7")
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -57,7 +58,7 @@ def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logi
         top_level(tune),
         f".include {ROOT}/benches/harness.spice",
         dut,
-        "VDD VDD 0 {vdd}",
+        supply,
         *([] if range_high is None else [f"VRANGE RANGEDRIVE 0 {{{int(range_high)}*vdd}}"]),
         *(["VPD PDDRIVE 0 0"] if powered else []),
         *logic,
@@ -68,15 +69,16 @@ def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logi
 
 
 def top_level(tune=None):
-    """The top level with the logic's file inlined and its paths filled in, as signoff does for a deck,
-    or with the subcircuit tune in the logic's place."""
+    """The top level with the logic's subcircuit: the logic held in reset unless tune gives another,
+    such as logic() for the co-simulated logic itself."""
     text = (ROOT / "circuits/pudrix.spice").read_text()
-    logic = tune or (ROOT / "circuits/pudrix_tune.spice").read_text()
-    logic = logic.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", environment_path("PDK_ROOT"))
-    text, count = re.subn(r"(?m)^\.include pudrix_tune\.spice$", lambda _: logic, text)
-    if count != 1:
-        raise BenchError("the top level does not include the logic's file once")
-    return text
+    return "\n".join([text, tune or (ROOT / "benches/logic_in_reset.spice").read_text()])
+
+
+def logic():
+    """The co-simulated logic's file with its paths filled in, as signoff does for a deck."""
+    text = (ROOT / "circuits/pudrix_tune.spice").read_text()
+    return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", environment_path("PDK_ROOT"))
 
 
 def written_top_level():

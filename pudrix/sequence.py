@@ -3,7 +3,7 @@ from pudrix import bench, measure, tune, tuning
 TRIM = 4
 ABSENT_STOP = 3e-6
 LATE = 3e-6
-RAMP = 10e-6
+RAMP = 2e-6
 CODE_LINES = [f"v(xcontrol.code{bit})" for bit in range(tuning.BITS)]
 NAMES = ["rstn", "auto", "lock", *[f"code{bit}" for bit in range(tuning.BITS)]]
 
@@ -18,27 +18,29 @@ CONTROL = ("XCONTROL RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOC
 FOLLOWING = ["VCLKRAW CLKRAW 0 pulse(0 1 0 0.5n 0.5n 24.5n 50n)", "BCLK CLK 0 V=v(vddd)*v(clkraw)",
              "VRSTN RSTN VDDD 0", "VAUTO AUTO VDDD 0"]
 
+VDD_UP = f"VDD VDD 0 pwl(0 0 {tune.RAMP} {{vdd}})"
+VDDD_UP = f"VVDDD VDDD 0 pwl(0 0 {tune.RAMP} {{vddd}})"
 CASES = {
-    "normal": ["VDD VDD 0 {vdd}", "VVDDD VDDD 0 {vddd}", "VCLK CLK 0 pulse(0 {vddd} 0 0.5n 0.5n 24.5n 50n)",
+    "normal": [VDD_UP, VDDD_UP, "VCLK CLK 0 pulse(0 {vddd} 0 0.5n 0.5n 24.5n 50n)",
                f"VRSTN RSTN 0 pwl(0 0 {tune.RELEASE} 0 {tune.RELEASE + 1e-9} {{vddd}})",
                f"VAUTO AUTO 0 pwl(0 0 {tune.RELEASE} 0 {tune.RELEASE + 1e-9} {{vddd}})"],
-    "vddd_absent": ["VDD VDD 0 {vdd}", "VVDDD VDDD 0 0", "VCLK CLK 0 0", "VRSTN RSTN 0 0", "VAUTO AUTO 0 0"],
-    "vddd_late": ["VDD VDD 0 {vdd}", f"VVDDD VDDD 0 pwl(0 0 {LATE} 0 {LATE + 1e-6} {{vddd}})", *FOLLOWING],
-    "vdd_late": [f"VDD VDD 0 pwl(0 0 {LATE} 0 {LATE + RAMP} {{vdd}})", "VVDDD VDDD 0 {vddd}", *FOLLOWING],
+    "vddd_absent": [VDD_UP, "VVDDD VDDD 0 0", "VCLK CLK 0 0", "VRSTN RSTN 0 0", "VAUTO AUTO 0 0"],
+    "vddd_late": [VDD_UP, f"VVDDD VDDD 0 pwl(0 0 {LATE} 0 {LATE + 1e-6} {{vddd}})", *FOLLOWING],
+    "vdd_late": [f"VDD VDD 0 pwl(0 0 {LATE} 0 {LATE + RAMP} {{vdd}})", VDDD_UP, *FOLLOWING],
 }
 
 
 def deck(header_text, case, control):
     return "\n".join([f"Pudrix control block, supply sequence {case}", header_text,
-                      f".include {bench.environment('NETLIST')}", bench.top_level(), CONTROL, *STATIC, *CASES[case],
-                      *control, ".end"])
+                      f".include {bench.environment('NETLIST')}", bench.top_level(bench.logic()), CONTROL, *STATIC,
+                      *CASES[case], *control, ".end"])
 
 
 def final_code(header_text, case):
     """The code that the DAC holds at the end of the case, and whether LOCK rose."""
     saved = ["v(rstn)", "v(auto)", "v(lock)", *CODE_LINES]
     if case == "vddd_absent":
-        control = [".control", "save " + " ".join(saved), f"tran 1n {ABSENT_STOP} 0 10n",
+        control = [".control", "save " + " ".join(saved), f"tran 1n {ABSENT_STOP} 0 10n uic",
                    f"wrdata {case}.txt " + " ".join(saved), ".endc"]
     else:
         control = tune.until_locked(f"{case}.txt", tune.SETTLE, saved)

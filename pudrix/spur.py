@@ -30,7 +30,8 @@ def figures():
     corner = bench.header()
     control = tune.until_locked("spur.txt", SETTLE + RECORD, SAVED)
     deck = bench.top("Pudrix output lines with the loop locked and the input at rest", corner, 4, False,
-                     ["VSP SP CM 0", "VSN SN CM 0", *control], logic=tune.released())
+                     ["VSP SP CM 0", "VSN SN CM 0", *control], logic=tune.released(), tune=bench.logic(),
+                     supply=tune.SUPPLY)
     bench.run(deck, "spur")
     data = measure.read_wrdata(bench.folder() / "spur.txt", NAMES)
     amplitude, frequency, changes = spur(data, tune.bench_supply(corner))

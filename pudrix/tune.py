@@ -1,27 +1,29 @@
 from pudrix import bench, measure, trim, tuning
 
-RELEASE = 1e-6
+RAMP = 1e-6
+RELEASE = 2e-6
 LIMIT = 30e-6
 SETTLE = 0.6e-6
 LEVEL = 0.6
 CODE_LINES = [f"v(xdut.xcontrol.code{bit})" for bit in range(tuning.BITS)]
 SAVED = ["v(rstn)", "v(auto)", "v(lock)", *CODE_LINES]
 
-# the controller's pins: a 20 MHz clock, and RSTN and AUTO released together
+# The whole IP starts from rest with both supplies ramped, since the co-simulated logic voids an
+# operating point. The controller then starts its 20 MHz clock and releases RSTN and AUTO together.
 CLOCK = "VCLK CLKDRIVE 0 pulse(0 {vddd} 0 0.5n 0.5n 24.5n 50n)"
+SUPPLY = f"VDD VDD 0 pwl(0 0 {RAMP} {{vdd}})"
 
 
 def released(at=RELEASE, clock=CLOCK):
-    return ["VVDDD VDDD 0 {vddd}", clock,
+    return [f"VVDDD VDDD 0 pwl(0 0 {RAMP} {{vddd}})", clock,
             f"VRSTN RSTNDRIVE 0 pwl(0 0 {at} 0 {at + 1e-9} {{vddd}})",
             f"VAUTO AUTODRIVE 0 pwl(0 0 {at} 0 {at + 1e-9} {{vddd}})"]
 
 
 def until_locked(file, after=SETTLE, saved=SAVED, step="10n", limit=LIMIT):
-    """Control lines that run the transient until LOCK rises, then on for `after`, and write `saved`.
-
-    A LOCK that never rises ends the run at `limit`, and the record then shows it."""
-    return [".control", "save " + " ".join(saved), f"stop when v(lock) > {LEVEL}", f"tran 1n {limit} 0 {step}",
+    """Control lines that run the transient from rest until LOCK rises, then on for `after`, and write
+    `saved`. A LOCK that never rises ends the run at `limit`, and the record then shows it."""
+    return [".control", "save " + " ".join(saved), f"stop when v(lock) > {LEVEL}", f"tran 1n {limit} 0 {step} uic",
             "delete all", "let finish = time[length(time) - 1] + " + f"{after}",
             "stop when time > $&finish", "resume", f"wrdata {file} " + " ".join(saved), ".endc"]
 
@@ -42,7 +44,8 @@ def locked(header_text, name="tune", logic=None, lines=()):
     """Lock time, code and the record of a run of the whole IP from the release of RSTN and AUTO."""
     control = until_locked(f"{name}.txt")
     deck = bench.top("Pudrix tuning from RSTN and AUTO", header_text, 4, False,
-                     ["VSP SP CM 0", "VSN SN CM 0", *lines, *control], logic=logic or released())
+                     ["VSP SP CM 0", "VSN SN CM 0", *lines, *control], logic=logic or released(),
+                     tune=bench.logic(), supply=SUPPLY)
     bench.run(deck, name)
     data = measure.read_wrdata(bench.folder() / f"{name}.txt", ["rstn", "auto", "lock", *[f"code{bit}" for bit in range(6)]])
     lock = tuning.lock_time(data["scale"], data["rstn"], data["auto"], data["lock"], LEVEL)

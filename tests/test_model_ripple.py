@@ -141,7 +141,8 @@ def test_the_psrr_deck_is_the_bench_with_absolute_includes(tmp_path, monkeypatch
     deck = model_ripple.psrr_deck("* header")
     assert f".include {tmp_path}/pudrix_top.spice" in deck and f".include {bench.ROOT}/benches/harness.spice" in deck
     top = (tmp_path / "pudrix_top.spice").read_text()
-    assert ".subckt pudrix_control " in top and "/kit/ihp-sg13g2/" in top and "$ROOT" not in top
+    assert ".subckt pudrix_control " in top and ".subckt pudrix_tune " in top and "d_cosim" not in top
+    assert "logic_in_reset.spice" not in deck
     assert deck.splitlines()[1:4] == ["* header", ".include /cells.spice", ".options keepopinfo"]
     assert "wrdata psrr_10.txt" in deck and "print operating_area" in deck
     (tmp_path / "benches").mkdir()
@@ -180,4 +181,4 @@ def test_the_characterisation_deck_holds_the_ladder_and_probes_bias2(tmp_path, c
     assert "VHOLDV3N V3N CM 0" in lines and "VHOLDBIAS2 BIAS2 CM 0" not in lines
     assert "VLINE6 BIAS2 LINE6 dc 0 ac 0" in lines and "VDRIVE DRIVE INCOMMON 0" in lines
     assert next(line for line in lines if line.startswith("XDUT")).endswith(" OUTN6 LINE6 pudrix_open")
-    assert ".subckt pudrix_open " in (tmp_path / "pudrix_open.spice").read_text().splitlines()[2]
+    assert (tmp_path / "pudrix_open.spice").read_text().startswith(".subckt pudrix_open ")

@@ -61,13 +61,13 @@ def test_trim_bits_and_range(monkeypatch):
         bench.top("title", "", 8, False, [])
 
 
-def test_the_top_level_takes_the_logic_with_its_paths_or_a_stand_in(monkeypatch):
+def test_the_top_level_takes_the_logic_in_reset_or_the_co_simulated_logic(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
-    text = bench.top_level()
-    assert "/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in text
-    assert f'sim_args=["{bench.ROOT}/build/rtl/pudrix_tune.vvp"]' in text and "$ROOT" not in text
-    stand_in = bench.top_level(".subckt pudrix_tune A VSS\n.ends pudrix_tune\n")
-    assert ".subckt pudrix_tune A VSS" in stand_in and "d_cosim" not in stand_in
+    held = bench.top_level()
+    assert ".subckt pudrix_control " in held and ".subckt pudrix_tune " in held and "d_cosim" not in held
+    acting = bench.top_level(bench.logic())
+    assert "/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in acting
+    assert f'sim_args=["{bench.ROOT}/build/rtl/pudrix_tune.vvp"]' in acting and "$ROOT" not in acting
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(bench.BenchError):
-        bench.top_level()
+        bench.logic()

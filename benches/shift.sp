@@ -1,18 +1,18 @@
 Pudrix shifters, detectors and selector
 .include ../circuits/pudrix_shift.spice
 
-XDUT CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL CLKL
+XDUT CODEL0 CODEL1 CODEL2 CODEL3 CODEL4 CODEL5 PRESETL WINDOWPL WINDOWNL STROBEL SWAPL LEVELL SELECTL
 + TRIMCODE0 TRIMCODE1 TRIMCODE2 TRIMCODE3 TRIMCODE4 TRIMCODE5 DECISION FLAG POWERDOWN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5
 + PRESET PRESETB WINDOWP WINDOWPB WINDOWN WINDOWNB STROBE STROBEB SWAP SWAPB LEVEL LEVELB
 + DECISIONL FLAGL LOSTL TRIML0 TRIML1 TRIML2 PDL VDDLOWL BIAS2 VDDD VDD 0 pudrix_shift
 
 * The detectors' thresholds come from slow DC sweeps. The transient runs one timeline, in which VDD
-* rises alone, then VDDD, then the clock runs the sequence and stops once for 300 ns, then
+* rises alone, then VDDD, then the phases run seven slots and stop with the preset low, then
 * power-down, then VDDD falls and returns, then VDD falls.
 .param ramp=10u
 .param vddup={ramp} vdddstart=14u vdddup={vdddstart+ramp}
-.param start=27u stop=29u restart=29.3u finish=29.6u
+.param start=27u finish=29.6u
 .param sleep=31u wake=40u
 .param vdddfall=42u vdddgone={vdddfall+ramp} vdddback=55u
 .param vddfall=59u vddgone={vddfall+ramp} end=72u
@@ -27,12 +27,6 @@ IBIAS 0 BIAS2 10u
 XMBIAS BIAS2 BIAS2 0 0 sg13_hv_nmos w=1u l=2u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
 SBIAS BIAS2 0 POWERDOWN 0 bias_switch
 .model bias_switch sw(vt={vdd/2} vh=0.1 ron=100 roff=1e12)
-
-* clock
-* The clock stops low between stop and restart, and after finish.
-VCLKRAW clock_raw 0 pulse(0 {vddd} {start} {edge} {edge} {period/2-edge} {period})
-VCLKRUN clock_run 0 pwl(0 0 {start-1n} 0 {start-0.5n} 1 {stop-1n} 1 {stop-0.5n} 0 {restart-1n} 0 {restart-0.5n} 1 {finish-1n} 1 {finish-0.5n} 0)
-BCLK CLKL 0 v=v(clock_raw)*v(clock_run)
 
 * phases of the sequence, each changing just after a rising clock edge
 VPRESET PRESETL 0 pulse(0 {vddd} {start+lag} {edge} {edge} {2*period-edge} {slot} 7)
@@ -112,14 +106,14 @@ wrdata shift_vdd_up.txt v(xdut.poweron_low)
 dc VVDD 3.6 0 -5m
 wrdata shift_vdd_down.txt v(xdut.poweron_low)
 
-save v(VDD) v(VDDD) i(VVDD) v(CLKL) v(xdut.clock_shift)
+save v(VDD) v(VDDD) i(VVDD) v(WINDOWPL)
 + v(WINDOWP) v(WINDOWN) v(PRESETL) v(CODEL0) v(CODE0) v(DECISION) v(DECISIONL) v(LOSTL)
 + v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODEB0) v(CODEB1) v(CODEB2) v(CODEB3) v(CODEB4) v(CODEB5)
 + v(PRESET) v(PRESETB) v(WINDOWPB) v(WINDOWNB) v(STROBE) v(STROBEB) v(SWAP) v(SWAPB) v(LEVEL) v(LEVELB)
 + v(FLAGL) v(TRIML0) v(TRIML1) v(TRIML2) v(PDL) v(VDDLOWL)
 tran 0.05n 72u 0 20n
 let supply_current = -i(VVDD)
-wrdata shift_timing.txt v(CLKL) v(xdut.clock_shift) v(WINDOWP) v(WINDOWN) v(PRESETL) v(CODEL0) v(CODE0) v(DECISION) v(DECISIONL) v(LOSTL) v(VDD) v(VDDD)
+wrdata shift_timing.txt v(WINDOWPL) v(WINDOWP) v(WINDOWN) v(PRESETL) v(CODEL0) v(CODE0) v(DECISION) v(DECISIONL) v(LOSTL) v(VDD) v(VDDD)
 wrdata shift_supply.txt v(VDD) supply_current
 wrdata shift_levels.txt v(VDD) v(VDDD) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODEB0) v(CODEB1) v(CODEB2) v(CODEB3) v(CODEB4) v(CODEB5) v(PRESET) v(PRESETB) v(WINDOWP) v(WINDOWPB) v(WINDOWN) v(WINDOWNB) v(STROBE) v(STROBEB) v(SWAP) v(SWAPB) v(LEVEL) v(LEVELB) v(DECISIONL) v(FLAGL) v(LOSTL) v(TRIML0) v(TRIML1) v(TRIML2) v(PDL) v(VDDLOWL)
 .endc

@@ -8,7 +8,8 @@ from pudrix import measure
 
 # the bench deck's timeline
 VDDD_ABSENT = 13.5e-6
-START, STOP, RESTART, FINISH = 27e-6, 29e-6, 29.3e-6, 29.6e-6
+START = 27e-6
+PRESETS = 7
 PERIOD = 50e-9
 SLOT = 8 * PERIOD
 PD_WINDOW = (35e-6, 39.5e-6)
@@ -18,7 +19,7 @@ VDD_ABSENT = 71.5e-6
 MEASURED_SLOT = 3
 LEVEL_TOLERANCE = 0.1
 
-TIMING = ["clock", "clock_shift", "windowp", "windown", "preset_in", "code_in", "code", "decision", "decision_out", "lost", "vdd", "vddd"]
+TIMING = ["windowp_in", "windowp", "windown", "preset_in", "code_in", "code", "decision", "decision_out", "lost", "vdd", "vddd"]
 SUPPLY = ["vdd", "current"]
 LEVELS = ["vdd", "vddd",
           "CODE0", "CODE1", "CODE2", "CODE3", "CODE4", "CODE5", "CODEB0", "CODEB1", "CODEB2", "CODEB3", "CODEB4", "CODEB5",
@@ -97,9 +98,7 @@ def timing(data):
 
     # shifters
     window = (slot, slot + SLOT)
-    yield "clock_rise_ns", delay(time, data["clock"], vddd / 2, data["clock_shift"], vdd / 2, 1, 1, *window) * 1e9
-    yield "clock_fall_ns", delay(time, data["clock"], vddd / 2, data["clock_shift"], vdd / 2, -1, -1, *window) * 1e9
-    yield "window_ns", delay(time, data["clock"], vddd / 2, data["windowp"], vdd / 2, -1, 1, opened - PERIOD / 2 - 5e-9, opened + 1e-9) * 1e9
+    yield "window_ns", delay(time, data["windowp_in"], vddd / 2, data["windowp"], vdd / 2, 1, 1, opened - 10e-9, opened + 1e-9) * 1e9
     code_rise = delay(time, data["code_in"], vddd / 2, data["code"], vdd / 2, 1, 1, *window)
     code_fall = delay(time, data["code_in"], vddd / 2, data["code"], vdd / 2, -1, -1, *window)
     yield "code_ns", max(code_rise, code_fall) * 1e9
@@ -107,16 +106,15 @@ def timing(data):
     decision_fall = delay(time, data["decision"], vdd / 2, data["decision_out"], vddd / 2, -1, -1, *window)
     yield "down_ns", max(decision_rise, decision_fall) * 1e9
 
-    # clock loss, set after the last falling edge and held until the next preset is retimed
-    last = crossings(time, data["clock"], vddd / 2, -1, STOP - PERIOD, RESTART)
-    if last.size == 0:
-        raise measure.MeasureError("no clock edge before the stop")
-    lost = first(crossings(time, data["lost"], vddd / 2, 1, last[-1], RESTART), "LOSTL rise while the clock is stopped")
-    yield "lost_ns", (lost - last[-1]) * 1e9
-    preset = first(crossings(time, data["preset_in"], vddd / 2, 1, RESTART), "PRESETL rise after the restart")
-    retimed = first(crossings(time, data["clock"], vddd / 2, -1, preset), "clock edge after the preset")
-    cleared = first(crossings(time, data["lost"], vddd / 2, -1, lost), "LOSTL fall")
-    yield "lost_clear_ns", (cleared - retimed) * 1e9
+    # clock loss, set at power-up and cleared by the first preset, then set again once the phases stop
+    first_preset = first(crossings(time, data["preset_in"], vddd / 2, 1, START - PERIOD), "first PRESETL rise")
+    cleared = first(crossings(time, data["lost"], vddd / 2, -1, START - PERIOD), "LOSTL fall")
+    yield "lost_clear_ns", (cleared - first_preset) * 1e9
+    falls = crossings(time, data["preset_in"], vddd / 2, -1, START)
+    if falls.size != PRESETS:
+        raise measure.MeasureError(f"PRESETL falls {falls.size} times, not {PRESETS}")
+    lost = first(crossings(time, data["lost"], vddd / 2, 1, falls[-1]), "LOSTL rise after the phases stop")
+    yield "lost_ns", (lost - falls[-1]) * 1e9
 
 
 def switching_point(sweep, signal, level, direction):

@@ -26,43 +26,29 @@ def wave(time, edges, level):
     return np.interp(time, points_time, points_value)
 
 
-def clock_edges():
-    edges = []
-    moment = shift.START
-    while moment < shift.FINISH:
-        if not shift.STOP <= moment < shift.RESTART:
-            edges += [(moment, True), (moment + shift.PERIOD / 2, False)]
-        moment += shift.PERIOD
-    return edges
-
-
-def timing_file(path, stretch=0.1e-9):
-    time = np.arange(shift.START - 0.1e-6, shift.FINISH, 0.05e-9)
-    edges = clock_edges()
-    clock = wave(time, edges, VDDD)
-    shifted = wave(time, [(moment + (2e-9 if high else 3e-9), high) for moment, high in edges], VDD)
+def timing_file(path, stretch=0.1e-9, lost_after=600e-9):
+    time = np.arange(shift.START - 0.1e-6, shift.START + 3.6e-6, 0.05e-9)
 
     # windows of one slot, WINDOWP stretched and WINDOWN shortened by the same amount
     slot = shift.START + shift.MEASURED_SLOT * shift.SLOT
     opened = slot + 2.5 * shift.PERIOD + 1.5e-9
+    windowp_in = wave(time, [(opened - 1.5e-9, True), (opened + shift.PERIOD - 1.5e-9, False)], VDDD)
     windowp = wave(time, [(opened, True), (opened + shift.PERIOD + stretch, False)], VDD)
     windown = wave(time, [(opened + shift.PERIOD + stretch, True), (opened + 2 * shift.PERIOD, False)], VDD)
 
-    presets = [(shift.START + n * shift.SLOT, True) for n in range(10)]
-    preset_in = wave(time, [edge for moment, _ in presets for edge in ((moment, True), (moment + 2 * shift.PERIOD, False))], VDDD)
+    presets = [shift.START + n * shift.SLOT for n in range(shift.PRESETS)]
+    preset_in = wave(time, [edge for moment in presets for edge in ((moment, True), (moment + 2 * shift.PERIOD, False))], VDDD)
     code_in = wave(time, [(slot + 10e-9, True), (slot + 110e-9, False)], VDDD)
     code = wave(time, [(slot + 14e-9, True), (slot + 113e-9, False)], VDD)
     decision = wave(time, [(slot + 300e-9, True), (slot + 350e-9, False)], VDD)
     decision_out = wave(time, [(slot + 301e-9, True), (slot + 351.5e-9, False)], VDDD)
 
-    # the flag rises 110 ns after the last edge and clears 2 ns after the retimed preset
-    last = max(moment for moment, high in edges if not high and moment < shift.STOP)
-    restart_preset = min(moment for moment, _ in presets if moment >= shift.RESTART)
-    lost = wave(time, [(shift.START - 0.05e-6, True), (shift.START + shift.PERIOD / 2 + 2e-9, False),
-                       (last + 110e-9, True), (restart_preset + shift.PERIOD / 2 + 2e-9, False)], VDDD)
+    # the flag is set from the start, clears 2 ns after the first preset and is set again after the last
+    last = presets[-1] + 2 * shift.PERIOD
+    lost = wave(time, [(shift.START - 0.05e-6, True), (shift.START + 2e-9, False), (last + lost_after, True)], VDDD)
     supply = np.full_like(time, VDD)
     logic = np.full_like(time, VDDD)
-    write(path / "shift_timing.txt", time, [clock, shifted, windowp, windown, preset_in, code_in, code, decision, decision_out, lost, supply, logic])
+    write(path / "shift_timing.txt", time, [windowp_in, windowp, windown, preset_in, code_in, code, decision, decision_out, lost, supply, logic])
 
 
 def supply_file(path):
@@ -117,12 +103,10 @@ def test_timing(tmp_path):
     assert result["period4_ns"] == pytest.approx(49.9, abs=0.01)
     assert result["period_difference_ns"] == pytest.approx(0.2, abs=0.01)
     assert result["edge_ns"] == pytest.approx(0.8 * EDGE * 1e9, abs=0.01)
-    assert result["clock_rise_ns"] == pytest.approx(2.0, abs=0.01)
-    assert result["clock_fall_ns"] == pytest.approx(3.0, abs=0.01)
     assert result["window_ns"] == pytest.approx(1.5, abs=0.01)
     assert result["code_ns"] == pytest.approx(4.0, abs=0.01)
     assert result["down_ns"] == pytest.approx(1.5, abs=0.01)
-    assert result["lost_ns"] == pytest.approx(110, abs=0.1)
+    assert result["lost_ns"] == pytest.approx(600, abs=0.1)
     assert result["lost_clear_ns"] == pytest.approx(2.0, abs=0.01)
 
 
@@ -183,11 +167,8 @@ def test_detector_that_never_switches_fails(tmp_path):
         read_thresholds(tmp_path)
 
 
-def test_flag_cleared_by_the_restart_alone_is_seen(tmp_path):
-    timing_file(tmp_path)
+def test_a_flag_that_is_not_set_again_after_the_phases_stop_fails(tmp_path):
+    timing_file(tmp_path, lost_after=10e-6)
     data = shift.measure.read_wrdata(tmp_path / "shift_timing.txt", shift.TIMING)
-    time = data["scale"]
-    clear = shift.RESTART + 2e-9
-    data["lost"] = np.where(time > clear, 0.0, data["lost"])
-    result = dict(shift.timing(data))
-    assert result["lost_clear_ns"] < 0
+    with pytest.raises(MeasureError):
+        dict(shift.timing(data))

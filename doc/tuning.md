@@ -19,16 +19,16 @@ The master is one pudrix_gm, the drawn cell itself, at the filter cells' current
 | input chopper | sg13_hv PMOS switches with their gates pulled to VSS, because every switched node sits near VCM (VDD - 0.9 V), where an NMOS has no overdrive at 3.0 V; they give the master +vT in period 3, -vT in period 4 and both inputs at the string's centre otherwise |
 | output chopper | the outputs reach Cm straight in period 3 and crossed in period 4, each driven by the same line as the input chopper's switches of that period |
 | dummy load | outside the window the outputs are shorted together and loaded by a capacitor pair equal to Cm to VSS, so the cell's common-mode loop stays closed at its designed load |
-| Cm | one cap_cmim to VSS a side, sized with the extracted master so that Cm + 2 Cp carries the chopper's charge |
+| Cm | one cap_cmim of 6.86 pF to VSS a side, set with the extracted master so that the plates cross zero at code 36.5 at tt |
 | preset and hold | periods 1 and 2 preset the plates to VCM -/+ k vT (1 + h) / 2 or VCM -/+ k vT (1 - h) / 2 from the string, chosen by the level line, and period 5 leaves them floating for the comparator, which then reads zero at lock with one input pair |
-| taps | one rppd string carries equal currents from a PMOS source and an NMOS sink, with its centre on VCM, so vT (25 mV), k vT and h are resistor ratios about VCM; its current is large enough that a preset settles in the two periods |
+| taps | one rppd string of equal 62.5 ohm units carries 200 uA from a PMOS source to an NMOS sink, so vT (25 mV), k vT (7 units, 176 mV) and h (0.51 mV between the presets) are resistor ratios; the current lets a preset settle to 0.1 mV in 54 ns at slow_cold, and the centre reaches VCM through 20 kohm and 5 pF, because a straight tie kicked VCM by 78 mV at the switch edges |
 | bias filter | an RC of at most 0.1 us on the master's own taps of BIAS1 and BIAS2, so that a 16-code step settles within the one-slot wait, while it still keeps the sharpest switching edges off the filter's lines |
 
-The master stays biased in every mode but PD. k is chosen from the extracted master so that the loop settles at the code where the filter's cutoff at tt is 20 MHz, near code 36, which leaves room for the process spread at both ends of the DAC.
+The master stays biased in every mode but PD. With these values the master bench (`signoff sim signoff/pudrix.toml master`, extracted transconductor, ideal phases) puts the crossing at code 36.49 at tt, 57.60 at slow_cold and 14.41 at fast_hot, with 0.67 mV at the plates a code step at tt. The master takes 1.29 mA and the comparator 0.15 mA at tt.
 
 ## Sequence
 
-One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flop output on the rising edge of CLK and passes through identical sg13g2 buffers and up-shifters. A window line's switches close on the rising edge of its up-shifter's true output and open on the rising edge of its complement, which are the same transition of a symmetric latch, and drivers with equal rise and fall take both to the switch gates. Periods 3 and 4 are then one clock period each to within the mismatch of two drivers. No stage on VDD runs on the clock itself, so the clock costs no current in power-down and the transistor-level benches resolve only the phase edges.
+One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flop output on the rising edge of CLK and passes through identical sg13g2 buffers and up-shifters. A window line's switches close only while the other window's shifter is at rest, so the straight switches open on the fast edge of WINDOWN's shifter and the crossed switches close on the slow edge of WINDOWP's. Period 3 then runs between two fast edges and period 4 between two slow edges of identical shifters, so each is one clock period, and the straight and crossed switches are never on together. In the gap between them both input switches are open and the master's input sits at the string's centre, so it integrates nothing. No stage on VDD runs on the clock itself, so the clock costs no current in power-down and the transistor-level benches resolve only the phase edges.
 
 | Period | Master | Comparator |
 |---|---|---|
@@ -39,7 +39,7 @@ One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flo
 | 6 | Cm held | latch strobed |
 | 7, 8 | Cm held | decision and flag read by the logic |
 
-The comparator's inputs are swapped on every other slot and the logic undoes the swap. The level line alternates every two slots between the presets k vT (1 + h) and k vT (1 - h), with k vT h equal to 0.6 of a code step (about 0.6 mV). Once locked, the logic votes over each group of four slots: down only if both slots at the upper preset say the charge is above it, up only if both at the lower preset say it is below. The dead band is then at least 0.6 of a step to each side whatever the comparator's offset, which only widens it, so a settled loop holds its code and makes no limit cycle.
+The comparator is an NMOS preamplifier at VCM, a regenerative latch and a hold, with a preamplifier offset of 0.49 mV sigma over 20 mismatch samples at tt (comparator_offset bench). Its inputs are swapped on every other slot and the logic undoes the swap. The level line alternates every two slots between the presets k vT (1 + h) and k vT (1 - h), 0.45 mV apart at the strobe, about 0.67 of a code step. Once locked, the logic votes over each group of four slots: down only if both slots at the upper preset say the charge is above it, up only if both at the lower preset say it is below. The dead band is then at least 0.67 of a step to each side whatever the comparator's offset, which only widens it, so a settled loop holds its code and makes no limit cycle.
 
 ## Logic
 
@@ -58,7 +58,7 @@ A decision whose flag shows Cm out of swing, or that the clock-loss detector mar
 
 ## Shifters and selector
 
-pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the code, the phases and the selector line, each held at its parked value when VDDD is absent. The down-shifters read high without VDD, which the logic treats as VDD not on. A VDDD detector on VDD, at about 1.0 V with hysteresis, parks the phases and sets the selector to 9 TRIM while VDDD is low, and its result and a self-biased VDD level detector together give the logic's power-on reset, so PD does not reset the code. The clock-loss detector times the integration window, which a stopped clock leaves open: a BIAS2 current charges a capacitor while WINDOWP or WINDOWN is high and the preset empties it, and a window longer than about 1.5 periods sets the flag, presets Cm and holds until the next preset phase. A clock that stops outside the window leaves Cm preset or held, and a hold droops by about 26 uV in 200 ns, so only a stop of many microseconds in the hold can spoil one decision, which the locked votes absorb.
+pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the code, the phases and the selector line, each held at its parked value when VDDD is absent. The selector is a NAND of NANDs for each code bit. The down-shifters read high without VDD, which the logic treats as VDD not on. A VDDD detector on VDD, at about 1.0 V with hysteresis, parks the phases and sets the selector to 9 TRIM while VDDD is low, and its result and a self-biased VDD level detector together give the logic's power-on reset, so PD does not reset the code. The clock-loss detector times the interval from one preset to the next, 300 ns in a running sequence: the preset refills a capacitor that a BIAS2 sink empties in about 600 ns, and when it runs out the flag is set, Cm is preset and the flag holds until the logic's next preset. A clock that stops anywhere from period 3 to period 8 is caught, one that stops in the preset leaves Cm preset, and a single missed edge is not caught.
 
 ## Pins added
 

@@ -135,3 +135,23 @@ After the tuning DAC, the power-down switches and the rail chain's rsil went int
 ## Operating point of the extracted filter at fast_hot, again
 
 With the new bias block, the cmloop bench at fast_hot lost its operating point at code 7 in the 10 MHz range, and ngspice's transient fallback then ran until signoff's 30 minute time-out. Decks of that point run outside signoff converged with reltol of 1e-3 or a 1 nS shunt, but each of those settings in turn failed another of the twelve points, and node damping made several fail. Removing the power-down switches, the tuning DAC's tree or the rail chain's rsil each made the point converge while removing the shorted dummy devices did not, so the point sits on the edge of Newton's convergence rather than failing on one block. The bench now stops a deck whose operating point fails, with ngspice's transient fallback turned off, and runs it again with the next of three solver settings. At fast_hot the failing deck converged with reltol of 1e-3 and the margin is 69.4 degrees (cmloop bench, extracted transconductor).
+
+## Logic clocked twice by an unknown level
+
+The first hand run of the tuning logic under d_cosim counted two clock edges for each one of the source. An adc_bridge with in_low below in_high passes an unknown state while its input is between them, and Verilog takes both 0 to X and X to 1 as rising edges. The bridges now have one threshold at half of VDDD, and the logic's d_cosim wrapper keeps each input's last known level, so an edge through X clocks it once. The logic bench's reset test drives X on every edge to hold this.
+
+## Co-simulated logic lost after a second analysis
+
+A deck that ran an operating point and then a transient, or one transient and then another after reset, left the co-simulated logic with no ports (ngspice warned of mismatched co-simulator input counts, 11 against 0), and its outputs stayed at 0 V. One d_cosim instance serves one analysis in ngspice 45. Every bench with the logic acting now runs one transient, and runs that need more stop at LOCK and resume the same analysis.
+
+## Clocked stages on VDD made the whole IP too slow to simulate
+
+The first shifters retimed the phases with six flip-flops on the falling edge of the up-shifted CLK and watched the clock with two timers. A transient of the control block alone then took about 55 accepted time points at each clock edge and 36 ms each, about 4 minutes a simulated microsecond, and the whole IP about three times that, so a lock of 8 us could not fit the sign-off time. The retiming was replaced by window gates that let one window's switches close only while the other's shifter is at rest, so both periods run between like edges of identical shifters, and the clock-loss flag now times the preset. No stage on VDD switches on the clock.
+
+## Clock-loss flag on every window
+
+The review of that change (W1 of the design review) found that a detector timing WINDOWP and WINDOWN would trip in every slot, because the two periods make one window of 100 ns. It now times the 300 ns from one preset to the next and trips near 600 ns.
+
+## No operating point for the whole IP with the tuning blocks
+
+With the shifters, master, comparator and co-simulated logic in place, no operating point of the whole IP converged at tt: gmin stepping, then source stepping, then the transient fallback all failed. Replacing blocks one at a time in hand runs of the tune bench's deck at tt showed two causes. The selector's and-or-invert gates into the DAC failed it with the logic held by ideal sources, and a NAND of NANDs in their place converged. The co-simulated logic failed it even in reset. Benches that need an operating point, the trim mode's AC, noise and operating-point benches, now hold the logic in reset with a subcircuit of constant sources at the logic's reset outputs, and the benches with the logic acting start from rest with both supplies ramped.

@@ -9,12 +9,6 @@ RTRIM1 TRIMDRIVE1 TRIM1 1k
 RTRIM2 TRIMDRIVE2 TRIM2 1k
 RPD PDDRIVE PD 1k
 
-* the controller's logic pins at VDDD, and its input on LOCK
-RRSTN RSTNDRIVE RSTN 1k
-RAUTO AUTODRIVE AUTO 1k
-RCLK CLKDRIVE CLK 50
-CLOCK LOCK 0 10f
-
 * 200 ohm per side around the VCM pin
 ECM CM 0 VCM 0 1
 RINP SP INP 200

@@ -35,19 +35,13 @@ def moved(text, vdd, temp):
     return text
 
 
-DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD 0 pudrix"
+DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDD 0 pudrix"
 
 
-TRIM_MODE = ["VVDDD VDDD 0 {vddd}", "VCLK CLKDRIVE 0 0", "VRSTN RSTNDRIVE 0 0", "VAUTO AUTODRIVE 0 0"]
-
-
-def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logic=TRIM_MODE, tune=None,
-        supply="VDD VDD 0 {vdd}"):
+def top(title, header_text, code, range_high, lines, dut=DUT, powered=True):
     """A deck of the whole IP in its harness, with static pins and the bench's own sources and control lines.
 
-    With range_high None the bench drives RANGEDRIVE itself, and with powered False PDDRIVE. The
-    logic's pins hold it in reset with VDDD up unless the bench gives their sources in logic, and tune
-    can hold the logic's subcircuit in place of its reset stand-in."""
+    With range_high None the bench drives RANGEDRIVE itself, and with powered False PDDRIVE."""
     if code not in range(8):
         raise BenchError(f"trim code {code} is not 0 to 7")
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -55,44 +49,16 @@ def top(title, header_text, code, range_high, lines, dut=DUT, powered=True, logi
         title,
         header_text,
         f".include {environment('NETLIST')}",
-        top_level(tune),
+        f".include {ROOT}/circuits/pudrix.spice",
         f".include {ROOT}/benches/harness.spice",
         dut,
-        supply,
+        "VDD VDD 0 {vdd}",
         *([] if range_high is None else [f"VRANGE RANGEDRIVE 0 {{{int(range_high)}*vdd}}"]),
         *(["VPD PDDRIVE 0 0"] if powered else []),
-        *logic,
         *[f"VTRIM{bit} TRIMDRIVE{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits)],
         *lines,
         ".end",
     ])
-
-
-def top_level(tune=None):
-    """The top level with the logic's subcircuit: the logic held in reset unless tune gives another,
-    such as logic() for the co-simulated logic itself."""
-    text = (ROOT / "circuits/pudrix.spice").read_text()
-    return "\n".join([text, tune or (ROOT / "benches/logic_in_reset.spice").read_text()])
-
-
-def logic():
-    """The co-simulated logic's file with its paths filled in, as signoff does for a deck."""
-    text = (ROOT / "circuits/pudrix_tune.spice").read_text()
-    return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", environment_path("PDK_ROOT"))
-
-
-def written_top_level():
-    """The top level as top_level() gives it, written into the run's folder for a deck to include."""
-    path = folder() / "pudrix_top.spice"
-    path.write_text(top_level())
-    return path
-
-
-def environment_path(name):
-    try:
-        return os.environ[name]
-    except KeyError:
-        raise BenchError(f"{name} is not set") from None
 
 
 def folder():

@@ -3,11 +3,10 @@ import math
 import re
 from pathlib import Path
 
-from pudrix import bench, kit, measure
+from pudrix import kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("pudrix_gm", "pudrix_caps", "pudrix_bias", "pudrix_buffer", "pudrix_pins", "pudrix_shift", "pudrix_master",
-          "pudrix_comparator")
+BLOCKS = ("pudrix_gm", "pudrix_caps", "pudrix_bias", "pudrix_buffer", "pudrix_pins")
 LADDER = (1.4631, 0.8427, 0.2926)
 TARGET = 20e6
 
@@ -83,16 +82,12 @@ def deck(title, body, parameters="", harness=True, transconductor=None):
         paths["pudrix_gm"] = Path(transconductor).resolve()
     cells = [f".include {path}" for path in paths.values()]
     fixture = [f".include {ROOT}/benches/harness.spice"] if harness else []
-    return "\n".join([title, *kit.model_lines("tt"), ".temp 27", ".param vdd=3.3", ".param vddd=1.2", parameters,
+    return "\n".join([title, *kit.model_lines("tt"), ".temp 27", ".param vdd=3.3", parameters,
                       ".options method=gear reltol=1e-4 rshunt=1e10", *cells, *fixture, body, ".end"])
 
 
 FILTER = STATIC + """
-XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD 0 pudrix
-VVDDD VDDD 0 {vddd}
-VCLK CLKDRIVE 0 0
-VRSTN RSTNDRIVE 0 0
-VAUTO AUTODRIVE 0 0
+XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDD 0 pudrix
 VSP SP CM dc 0 ac 0.5
 VSN SN CM dc 0 ac -0.5
 .control
@@ -127,10 +122,7 @@ def main(transconductor=None):
     rows = {int(row[0]): row[1:] for row in kit.values(log, "nodes")}
     sweeps = Path("build/capacitors/filter/filter.txt")
     sweeps.unlink(missing_ok=True)
-    top = Path("build/capacitors/pudrix_top.spice")
-    top.parent.mkdir(parents=True, exist_ok=True)
-    top.write_text(bench.top_level())
-    kit.run(deck("whole filter at code 4", FILTER + f".include {top.resolve()}", transconductor=transconductor),
+    kit.run(deck("whole filter at code 4", FILTER + f".include {ROOT}/circuits/pudrix.spice", transconductor=transconductor),
             sweeps.parent)
     sweeps = measure.read_wrdata_blocks(sweeps, ["output"], 2)
     cutoffs = [measure.cutoff(sweep["scale"], sweep["output"]) for sweep in sweeps]

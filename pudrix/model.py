@@ -24,7 +24,7 @@ COMMON_BAND = (100e3, 20e6)
 COUPLINGS = ("supply", "gain", "commonsupply", "inputcommon", "outputcommon", "linesupply")
 FIT_ERRORS = (*[f"{name}_error" for name in COUPLINGS], "common_error", "line_error")
 LINE_PORT = 10
-DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDDD CLK RSTN AUTO LOCK VDD 0 pudrix_model"
+DUT = "XDUT INP INN OUTP OUTN VCM RANGE TRIM0 TRIM1 TRIM2 PD VREF IREF VDD 0 pudrix_model"
 
 BLOCKS = """\
 XBIAS VREF IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 POWERDOWN POWERUP VD VB VCM BIAS1 BIAS2 RAILGATE RAILGATE IE1GATE IE1GATE VDD 0 pudrix_bias
@@ -202,21 +202,12 @@ def transconductors_last(text):
     lines = text.splitlines()
     cells = [line for line in lines if CELL_LINE.match(line)]
     others = [line for line in lines if not CELL_LINE.match(line)]
-    ends = [index for index, line in enumerate(others) if re.match(r"\.ends pudrix\s*$", line)]
-    instances = [index for index, line in enumerate(others[:ends[0]] if ends else []) if line.startswith("X")]
+    instances = [index for index, line in enumerate(others) if line.startswith("X")]
     if len(cells) != CELLS or not instances:
         raise bench.BenchError(f"the filter's top level has {len(cells)} transconductors and {len(instances)} other "
                                "blocks")
     end = instances[-1] + 1
     return "\n".join([*others[:end], *cells, *others[end:]]) + "\n"
-
-
-def filter_subcircuit(text):
-    """The subcircuit pudrix alone, without the blocks and files that it instantiates."""
-    found = re.findall(r"(?ms)^\.subckt pudrix .*?^\.ends pudrix\s*$", text)
-    if len(found) != 1:
-        raise bench.BenchError(f"the top level has {len(found)} subcircuits pudrix")
-    return found[0] + "\n"
 
 
 def opened_top(text):
@@ -257,7 +248,7 @@ def model_filter(parameters, supply=SUPPLY_NOMINAL):
     """The filter's own top level with each transconductor replaced by the model.
 
     A list of parameters gives each transconductor its own card, in the order of the top level."""
-    text = filter_subcircuit(transconductors_last((ROOT / "circuits/pudrix.spice").read_text()))
+    text = transconductors_last((ROOT / "circuits/pudrix.spice").read_text())
     text, cells = re.subn(r"(?m)^(X\S+ .*) pudrix_gm\s*$", r"\1 pudrix_gm_behavioural", text)
     text, ends = re.subn(r"(?m)^(\.subckt|\.ends) pudrix\b", r"\1 pudrix_model", text)
     if cells != CELLS or ends != 2:

@@ -50,8 +50,7 @@ def psrr_deck(header_text, top=None, ports=(), subcircuit="pudrix", supply=None,
     A top level, more ports on its instance, a supply, more lines and a control block can each take the place of the
     bench's own, and every control block ends by printing a drawn emitter area and the operating point's output offset."""
     title, body = (ROOT / "benches/psrr.sp").read_text().split("\n", 1)
-    circuits = top or bench.written_top_level()
-    body, stand_ins = re.subn(r"(?m)^\.include logic_in_reset\.spice\n", "", body)
+    circuits = top or ROOT / "circuits/pudrix.spice"
     body, includes = re.subn(r"(?m)^\.include (\.\./circuits/pudrix\.spice|harness\.spice)$",
                              lambda include: f".include {circuits if 'circuits' in include[1] else ROOT / 'benches/harness.spice'}",
                              body)
@@ -62,9 +61,9 @@ def psrr_deck(header_text, top=None, ports=(), subcircuit="pudrix", supply=None,
     body, controls = re.subn(r"(?ms)^\.control$.*^\.endc$",
                              lambda own: "\n".join([*lines, *(control or own[0].splitlines())]), body)
     body, ends = re.subn(r"(?m)^\.endc$", "\n".join([*OPERATING_POINT, ".endc"]), body)
-    found = (stand_ins, includes, instances, codes, supplies, controls, ends)
-    if found != (1, 2, 1, 1, 1, 1, 1):
-        raise bench.BenchError("the psrr deck has not exactly one of each of its three includes, its instance, its code "
+    found = (includes, instances, codes, supplies, controls, ends)
+    if found != (2, 1, 1, 1, 1, 1):
+        raise bench.BenchError("the psrr deck has not exactly one of each of its two includes, its instance, its code "
                                f"{model.CODE}, its supply, its control block and its end of control, but {found}")
     return "\n".join([title, header_text, f".include {bench.environment('NETLIST')}", ".options keepopinfo", body])
 
@@ -159,7 +158,7 @@ def figures():
     corner = bench.header()
     tones = spectrum()
     folder = bench.folder()
-    top = bench.top_level()
+    top = (ROOT / "circuits/pudrix.spice").read_text()
 
     # the psrr bench's own netlist, whose parts differ from the rest under the same seed
     bench.run(psrr_deck(corner), "psrr")

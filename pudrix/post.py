@@ -4,14 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from pudrix import measure, tuning
+from pudrix import measure
 
 RIPPLE = 50e-3
 TOLERANCE = 20e-3
 FIT_WINDOW = 1e-6
-TONE = 50e-3
-TUNING_WAIT = 1.6e-6
-CURRENT_WINDOW = 1.2e-6
 
 
 def folder():
@@ -31,11 +28,7 @@ def function():
         raise measure.MeasureError("the output common mode is still settling inside the fit window")
     gains = {}
     for frequency, periods in ((2e6, 2), (80e6, 80)):
-        applied = measure.tone(time, source, frequency, periods)
-        if abs(applied - TONE) > 0.1 * TONE:
-            raise measure.MeasureError(f"the {frequency / 1e6:g} MHz tone is {applied * 1e3:.3g} mV in the fit window, "
-                                       "so LOCK did not rise in time to apply it")
-        gains[frequency] = measure.tone(time, output, frequency, periods) / applied
+        gains[frequency] = measure.tone(time, output, frequency, periods) / measure.tone(time, source, frequency, periods)
     yield "passband_db", 20 * np.log10(gains[2e6])
     yield "stopband_db", 20 * np.log10(gains[2e6] / gains[80e6])
 
@@ -69,23 +62,16 @@ def integrator():
 
 
 def startup():
-    """Settling from the supply ramp in the trim mode, up to the release of RSTN, and the supply current
-    averaged over the last whole slots of the tuning that the release starts."""
-    data = measure.read_wrdata(folder() / "startup.txt", ["supply", "outputs", "current", "rstn"])
+    data = measure.read_wrdata(folder() / "startup.txt", ["supply", "outputs", "current"])
     time, supply, current = data["scale"], data["supply"], -data["current"]
-    released = tuning.rise(time, data["rstn"], np.max(data["rstn"]) / 2)
-    if time[-1] - released < TUNING_WAIT + CURRENT_WINDOW:
-        raise measure.MeasureError("the record ends before the tuning has run for the current's window")
-    before = time < released
-    reached = np.nonzero(supply[before] >= 0.9 * supply[before][-1])[0]
+    reached = np.nonzero(supply >= 0.9 * supply[-1])[0]
     if reached.size == 0:
         raise measure.MeasureError("the supply never reaches 90 % of its final value")
     start = time[reached[0]]
-    settle = max(measure.settling_time(time[before], data["outputs"][before] / 2, start, TOLERANCE),
-                 measure.settling_time(time[before], current[before], start, 0.05 * current[before][-1]))
+    settle = max(measure.settling_time(time, data["outputs"] / 2, start, TOLERANCE),
+                 measure.settling_time(time, current, start, 0.05 * current[-1]))
     yield "settle_us", settle * 1e6
-    window = time >= time[-1] - CURRENT_WINDOW
-    yield "idd_ma", np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
+    yield "idd_ma", current[-1] * 1e3
 
 
 def biasloop():

@@ -1,37 +1,28 @@
 import re
 
 from pudrix import bench, measure
+from pudrix.bench import ROOT
 
 RIPPLE = 50e-3
 
 
-SUBCIRCUITS = ("pudrix", "pudrix_control")
-
-
-def joined(text):
-    return re.sub(r"\n\+", " ", text)
-
-
 def supplied_blocks(text):
-    blocks = sorted(set(re.findall(r"(?im)^X\S+ .* VDD VSS (\S+)$", joined(text))) - set(SUBCIRCUITS))
+    blocks = sorted(set(re.findall(r"(?im)^X\S+ .* VDD VSS (\S+)$", text)))
     if not blocks:
         raise bench.BenchError("pudrix.spice has no block on VDD")
     return blocks
 
 
 def split_top(text, block):
-    """The top level and its control block with the VDD of every instance of one block moved to a RIPPLE port."""
-    text = joined(text)
-    for name in SUBCIRCUITS:
-        text, renamed = re.subn(rf"(?m)^\.subckt {name} (.*) VDD VSS$", rf".subckt {name}_split \1 VDD RIPPLE VSS", text)
-        text, ends = re.subn(rf"(?m)^\.ends {name}$", f".ends {name}_split", text)
-        text, placed = re.subn(rf"(?m)^(X\S+ .*) VDD VSS {name}$", rf"\1 VDD RIPPLE VSS {name}_split", text)
-        if (renamed, ends) != (1, 1) or placed != (name != "pudrix"):
-            raise bench.BenchError(f"pudrix.spice has no single {name} subcircuit ending in VDD VSS")
+    """The top level with the VDD of every instance of one block moved to a RIPPLE port."""
+    text, renamed = re.subn(r"(?m)^\.subckt pudrix (.*) VDD VSS$", r".subckt pudrix_split \1 VDD RIPPLE VSS", text)
+    text, ends = re.subn(r"(?m)^\.ends pudrix$", ".ends pudrix_split", text)
+    if (renamed, ends) != (1, 1):
+        raise bench.BenchError("pudrix.spice has no single pudrix subcircuit ending in VDD VSS")
     text, moved = re.subn(rf"(?im)^(X\S+ .*) VDD (VSS {block})$", r"\1 RIPPLE \2", text)
     if moved == 0:
         raise bench.BenchError(f"pudrix.spice has no instance of {block} on VDD")
-    return "".join(re.findall(r"(?ms)^\.subckt \S+_split .*?^\.ends \S+_split$\n?", text))
+    return text
 
 
 def rejection(top_text, block, header_text, range_high):
@@ -46,7 +37,7 @@ def rejection(top_text, block, header_text, range_high):
 
 def figures():
     corner = bench.header()
-    top_text = bench.top_level()
+    top_text = (ROOT / "circuits" / "pudrix.spice").read_text()
     for block in supplied_blocks(top_text):
         worst = min(rejection(top_text, block, corner, high) for high in (False, True))
         yield f"rejection_{block.removeprefix('pudrix_')}_db", worst

@@ -9,7 +9,6 @@ def command_bench(tmp_path, monkeypatch):
     def install(run, header=""):
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
         monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-        monkeypatch.setenv("PDK_ROOT", "/kit")
         monkeypatch.setattr(bench, "header", lambda at_trim_point=False: header)
         monkeypatch.setattr(bench, "run", run)
     return install

@@ -143,7 +143,7 @@ def test_the_model_filter_has_six_model_cells_after_its_other_blocks():
     lines = text.splitlines()
     cells = [index for index, line in enumerate(lines) if line.startswith("X") and line.endswith(" pudrix_gm_behavioural")]
     others = [index for index, line in enumerate(lines) if line.startswith("X") and index not in cells]
-    assert len(cells) == 6 and len(others) == 3 and max(others) < min(cells)
+    assert len(cells) == 6 and len(others) == 4 and max(others) < min(cells)
     assert ".subckt pudrix_model " in text and ".ends pudrix_model" in text
     assert "gm=0.0003 " in text and "NCELL INP INN OUTP OUTN VCM BIAS2 VDD VSS transconductor" in text
 

@@ -136,13 +136,8 @@ def test_the_ripple_sources_are_one_chain_from_the_supply_to_ground():
 
 def test_the_psrr_deck_is_the_bench_with_absolute_includes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("PDK_ROOT", "/kit")
     deck = model_ripple.psrr_deck("* header")
-    assert f".include {tmp_path}/pudrix_top.spice" in deck and f".include {bench.ROOT}/benches/harness.spice" in deck
-    top = (tmp_path / "pudrix_top.spice").read_text()
-    assert ".subckt pudrix_control " in top and ".subckt pudrix_tune " in top and "d_cosim" not in top
-    assert "logic_in_reset.spice" not in deck
+    assert f".include {bench.ROOT}/circuits/pudrix.spice" in deck and f".include {bench.ROOT}/benches/harness.spice" in deck
     assert deck.splitlines()[1:4] == ["* header", ".include /cells.spice", ".options keepopinfo"]
     assert "wrdata psrr_10.txt" in deck and "print operating_area" in deck
     (tmp_path / "benches").mkdir()

@@ -52,22 +52,9 @@ def test_trim_point_header(tmp_path, monkeypatch):
 
 def test_trim_bits_and_range(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setenv("PDK_ROOT", "/kit")
     deck = bench.top("title", "", 5, True, [])
     assert "VTRIM0 TRIMDRIVE0 0 {1*vdd}" in deck and "VTRIM1 TRIMDRIVE1 0 {0*vdd}" in deck
     assert "VTRIM2 TRIMDRIVE2 0 {1*vdd}" in deck and "VRANGE RANGEDRIVE 0 {1*vdd}" in deck
     assert "VRANGE" not in bench.top("title", "", 5, None, [])
     with pytest.raises(bench.BenchError):
         bench.top("title", "", 8, False, [])
-
-
-def test_the_top_level_takes_the_logic_in_reset_or_the_co_simulated_logic(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/kit")
-    held = bench.top_level()
-    assert ".subckt pudrix_control " in held and ".subckt pudrix_tune " in held and "d_cosim" not in held
-    acting = bench.top_level(bench.logic())
-    assert "/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" in acting
-    assert f'sim_args=["{bench.ROOT}/build/rtl/pudrix_tune.vvp"]' in acting and "$ROOT" not in acting
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(bench.BenchError):
-        bench.logic()

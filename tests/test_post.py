@@ -25,8 +25,8 @@ def figures(bench, folder, monkeypatch):
 
 def test_function_gains(tmp_path, monkeypatch):
     time = np.arange(0, 2.5e-6, 0.5e-9)
-    source = 0.05 * np.sin(2 * np.pi * 2e6 * time) + 0.05 * np.sin(2 * np.pi * 80e6 * time)
-    output = 0.9 * 0.05 * np.sin(2 * np.pi * 2e6 * time - 0.2) + 0.03 * 0.05 * np.sin(2 * np.pi * 80e6 * time + 1)
+    source = 0.1 * np.sin(2 * np.pi * 2e6 * time) + 0.1 * np.sin(2 * np.pi * 80e6 * time)
+    output = 0.9 * 0.1 * np.sin(2 * np.pi * 2e6 * time - 0.2) + 0.03 * 0.1 * np.sin(2 * np.pi * 80e6 * time + 1)
 
     # the supply ramp and start-up, which the gains must leave out
     output = np.where(time < 1.4e-6, 0.3 * output + 0.5 * time / 1.4e-6, output)
@@ -35,11 +35,6 @@ def test_function_gains(tmp_path, monkeypatch):
     result = figures("function", tmp_path, monkeypatch)
     assert result["passband_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
     assert result["stopband_db"] == pytest.approx(20 * math.log10(0.9 / 0.03), abs=0.05)
-
-    # tones that LOCK never started void the run
-    write(tmp_path / "function.txt", time, 0 * output, 0 * source, common)
-    with pytest.raises(MeasureError):
-        figures("function", tmp_path, monkeypatch)
 
     # a common mode still 30 mV out at the start of the window voids the run
     common = 2 * 1.6 * (1 - np.exp(-(time - 1.5e-6) / 0.2e-6) * 0.03 / 1.6 * (time >= 1.5e-6))
@@ -57,25 +52,14 @@ def test_psrr_takes_the_worse_range(tmp_path, monkeypatch):
 
 
 def test_startup_settling(tmp_path, monkeypatch):
-    time = np.linspace(0, 34e-6, 34001)
+    time = np.linspace(0, 40e-6, 4001)
     supply = np.minimum(time / 10e-6, 1) * 3.3
     outputs = 2 * 1.6 * (1 - np.exp(-np.maximum(time - 9e-6, 0) / 1e-6))
-    released = time >= 30e-6
-    rstn = np.where(released, 1.2, 0.0)
-
-    # the tuning adds 0.2 mA on average with a ripple at the slot rate, and moves the outputs a little
-    current = -6.5e-3 * (1 - np.exp(-time / 2e-6)) - released * (0.2e-3 + 1e-3 * np.sin(2 * np.pi * 2.5e6 * time))
-    moved = outputs + released * 0.03
-    write(tmp_path / "startup.txt", time, supply, moved, current, rstn)
+    current = -6.5e-3 * (1 - np.exp(-time / 2e-6))
+    write(tmp_path / "startup.txt", time, supply, outputs, current)
     result = figures("startup", tmp_path, monkeypatch)
-    assert result["idd_ma"] == pytest.approx(6.7, rel=2e-3)
+    assert result["idd_ma"] == pytest.approx(6.5, rel=1e-3)
     assert result["settle_us"] == pytest.approx(math.log(1.6 / 20e-3), rel=0.02)
-
-    # a record that ends before the tuning has run its wait and the window fails
-    short = time < 32e-6
-    write(tmp_path / "startup.txt", time[short], supply[short], moved[short], current[short], rstn[short])
-    with pytest.raises(MeasureError):
-        figures("startup", tmp_path, monkeypatch)
 
 
 def test_missing_files_fail(tmp_path, monkeypatch):

@@ -486,3 +486,80 @@ Each case below changed the design before it was built.
      - k is set on the extracted master so that the loop settles near code 36 at tt.
      - Figure tune.code at every corner, at least 4 codes from either end.
      - not built yet
+
+Review of the window timing
+---------------------------
+
+Removing the phases' retiming on VDD changed the design again, so one reviewer with no part in it
+read the specification and the Automatic tuning document, by hand calculation alone, before the
+change was built. The cases below are its findings. None has a run yet, because the whole IP with
+the tuning blocks is not yet simulated (see the Automatic tuning document, Status).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - A detector timing WINDOWP or WINDOWN trips in every slot, since the two periods make one
+       window of 100 ns.
+     - high
+     - The detector times the 300 ns from one preset to the next and trips near 600 ns.
+     - Shift bench figure lost_ns, and the logic bench's clock-stop case.
+     - built, shift bench not rerun
+   * - W2
+     - The straight and crossed switches can overlap at the change from period 3 to period 4, and
+       10 ps of overlap loses about half a code.
+     - major
+     - Each window's gate takes the other window's shifter node, so the crossed switches close only
+       once WINDOWP's shifter has fallen back.
+     - Rows tuned_f3db_20 and tuned_f3db_10.
+     - not built yet
+   * - W3
+     - The window's length follows the shifter's rise against its fall.
+     - major
+     - Period 3 runs between two fast edges and period 4 between two slow edges of identical
+       shifters, with the master's input at the centre in the gap.
+     - Rows tuned_f3db_20 and tuned_f3db_10 at the shifters' crossing.
+     - not built yet
+   * - W4
+     - The shifters' mismatch makes periods 3 and 4 differ.
+     - major
+     - Shifter sizes with a large pull-down to load ratio.
+     - Mismatch run of the tuned cutoff.
+     - not built yet
+   * - W5
+     - One missed clock edge stretches one period and is not flagged.
+     - medium
+     - Accepted: a missed edge is outside the clock's own specification.
+     - none
+     - open
+   * - W6
+     - A clock that stops in the hold or during the search is not flagged.
+     - medium
+     - The detector times the preset, which covers periods 3 to 8.
+     - Logic bench clock-stop case.
+     - built
+   * - W7
+     - The detector's BIAS2 sink can kick the filter's bias line.
+     - minor
+     - The sink is never gated, and the preset only refills the capacitor.
+     - Row spur_uv.
+     - not built yet
+   * - W8
+     - The flag is asynchronous to CLK and only the logic's preset may clear it.
+     - minor
+     - The flag is cleared by the logic's preset line alone.
+     - Logic bench.
+     - built
+   * - W9
+     - The drive of one gate by two shifter outputs is not defined.
+     - minor
+     - Each gate has one driver fed by a three-input NAND.
+     - Shift bench.
+     - built, shift bench not rerun

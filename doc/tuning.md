@@ -80,3 +80,7 @@ pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the co
 | sequence | VDDD late, VDD late and VDDD absent | code error and cutoff of each |
 | function | the whole IP in AUTO mode from a supply ramp, the tones applied once LOCK is high | as before |
 | startup | supply current with the tuning running | as before |
+
+## Status
+
+The logic, the master with its comparator, and the shifters are built as subcircuits and RTL with their own benches, and the top level does not yet carry them. The logic bench passes 192 cases with 12 listed misses and synthesises to 41 flip-flops (`signoff sim signoff/pudrix.toml logic`). The master bench gives the crossings above on the extracted transconductor with ideal phases. With all blocks in the whole IP, hand runs at tt found two things that keep them out. An operating point of the whole IP converged only with the selector's NAND gates and the logic held in reset by constant sources, and even so the trim bench lost the operating point in 4 of its 8 mismatch samples (`signoff sim signoff/pudrix.toml trim --corner tt`). The tune bench, which ran the whole IP from rest to LOCK, did not finish within signoff's 30 minutes at tt. The start-up bench with the tuning released at 30 us gave 7.89 mA against the specification's 8 mA and took 15 minutes. The work stands on the branch tune-integration, and the rows of the tuning loop are on the pending list.

@@ -3,12 +3,12 @@ CORNER ?= tt
 JOBS ?= 2
 SAMPLES ?= 20
 
-.PHONY: test signoff tables capacitors sim layout layout-png model crossings mismatch trim-hold model-thd model-ripple noise-breakdown plots rtl
+.PHONY: test signoff tables capacitors sim layout layout-png model crossings mismatch trim-hold model-thd model-ripple noise-breakdown plots
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model rtl
+signoff: layout model
 	status=0; for configuration in signoff/pudrix_gm.toml signoff/pudrix.toml; do signoff run $$configuration || status=1; done; exit $$status
 
 tables:
@@ -18,16 +18,10 @@ tables:
 capacitors:
 	$(PYTHON) -m pudrix.capacitors $(if $(TRANSCONDUCTOR),--transconductor $(TRANSCONDUCTOR))
 
-sim: model rtl
+sim: model
 	signoff sim signoff/pudrix.toml $(BENCH) --corner $(CORNER)
 
 # the tuning logic for d_cosim
-rtl: build/rtl/pudrix_tune.vvp
-
-build/rtl/pudrix_tune.vvp: rtl/pudrix_tune.sv rtl/pudrix_tune_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s pudrix_tune_cosim $^
-
 layout:
 	$(PYTHON) layout/pudrix_gm.py
 

@@ -1,9 +1,8 @@
 import re
-import sys
 
 import numpy as np
 
-from pudrix import measure, post
+from pudrix import bench, measure, post
 
 NAMES = ["plus", "minus", "decision", "flag", "level", "swap", "master_current", "comparator_current",
          "highp", "lowp", "highn", "lown", "vcm", "outp", "outn"]
@@ -155,14 +154,5 @@ def figures():
     yield "comparator_ua", float(np.mean([comparator for _, comparator in currents])) * 1e6
 
 
-def main():
-    try:
-        for name, figure in figures():
-            print(f"{name} = {figure:.6g}")
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    bench.main(figures)

@@ -1,10 +1,6 @@
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from pudrix import measure
+from pudrix import bench, measure, post
 
 # the bench deck's timeline
 VDDD_ABSENT = 13.5e-6
@@ -31,13 +27,6 @@ VDDD_OUTPUTS = LEVELS[26:]
 # the pins' code and the parked phases while VDDD is absent
 TRIM_CODE = 45
 PARKED = {"PRESET": 1, "WINDOWP": 0, "WINDOWN": 0, "STROBE": 0, "SWAP": 0, "LEVEL": 0}
-
-
-def folder():
-    try:
-        return Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        raise measure.MeasureError("SIGNOFF_DIR is not set; run this through signoff") from None
 
 
 def crossings(time, signal, level, direction, start=None, end=None):
@@ -196,14 +185,5 @@ def figures(path):
     yield from levels(measure.read_wrdata(path / "shift_levels.txt", LEVELS))
 
 
-def main():
-    try:
-        for name, value in figures(folder()):
-            print(f"{name} = {value:.6g}")
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    bench.main(lambda: figures(post.folder()))

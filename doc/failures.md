@@ -142,11 +142,11 @@ The first hand run of the tuning logic under d_cosim counted two clock edges for
 
 ## Co-simulated logic lost after a second analysis
 
-A deck that ran an operating point and then a transient, or one transient and then another after reset, left the co-simulated logic with no ports (ngspice warned of mismatched co-simulator input counts, 11 against 0), and its outputs stayed at 0 V. One d_cosim instance serves one analysis in ngspice 45. Every bench with the logic acting now runs one transient, and runs that need more stop at LOCK and resume the same analysis.
+A deck that ran an operating point and then a transient, or one transient and then another after reset, left the co-simulated logic with no ports (ngspice warned of mismatched co-simulator input counts, 11 against 0), and its outputs stayed at 0 V. One d_cosim instance serves one analysis in ngspice 45. The benches with the logic acting on the branch tune-integration therefore run one transient each, and stop at LOCK and resume the same analysis where they need more.
 
 ## Clocked stages on VDD made the whole IP too slow to simulate
 
-The first shifters retimed the phases with six flip-flops on the falling edge of the up-shifted CLK and watched the clock with two timers. A transient of the control block alone then took about 55 accepted time points at each clock edge and 36 ms each, about 4 minutes a simulated microsecond, and the whole IP about three times that, so a lock of 8 us could not fit the sign-off time. The retiming was replaced by window gates that let one window's switches close only while the other's shifter is at rest, so both periods run between like edges of identical shifters, and the clock-loss flag now times the preset. No stage on VDD switches on the clock.
+The first shifters retimed the phases with six flip-flops on the falling edge of the up-shifted CLK and watched the clock with two timers. A hand run of the control block alone at tt (schematic blocks, extracted transconductor) then took about 55 accepted time points at each clock edge and 36 ms each, about 4 minutes a simulated microsecond, and the whole IP about three times that, so a lock of 8 us could not fit the sign-off time. The retiming was replaced by window gates that let one window's switches close only while the other's shifter is at rest, so both periods run between like edges of identical shifters, and the clock-loss flag now times the preset. No stage on VDD switches on the clock.
 
 ## Clock-loss flag on every window
 
@@ -154,4 +154,4 @@ The review of that change (W1 of the design review) found that a detector timing
 
 ## No operating point for the whole IP with the tuning blocks
 
-With the shifters, master, comparator and co-simulated logic in place, no operating point of the whole IP converged at tt: gmin stepping, then source stepping, then the transient fallback all failed. Replacing blocks one at a time in hand runs of the tune bench's deck at tt showed two causes. The selector's and-or-invert gates into the DAC failed it with the logic held by ideal sources, and a NAND of NANDs in their place converged. The co-simulated logic failed it even in reset. Benches that need an operating point, the trim mode's AC, noise and operating-point benches, now hold the logic in reset with a subcircuit of constant sources at the logic's reset outputs, and the benches with the logic acting start from rest with both supplies ramped.
+With the shifters, master, comparator and co-simulated logic in place, no operating point of the whole IP converged at tt: gmin stepping, then source stepping, then the transient fallback all failed. Replacing blocks one at a time in hand runs of the tune bench's deck at tt (schematic blocks, extracted transconductor) showed two causes. The selector's and-or-invert gates into the DAC failed it with the logic held by ideal sources, and a NAND of NANDs in their place converged. The co-simulated logic failed it even in reset. With both changes and the logic held in reset by constant sources, the trim bench still lost the operating point in 4 of its 8 mismatch samples at tt, so the top level in main does not carry the tuning blocks yet, and this work stands on the branch tune-integration.

@@ -32,6 +32,16 @@ XMRB REGENB STROBE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2
 XMRLA LATCHA STROBE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.48u pd=2.48u
 XMRLB LATCHB STROBE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.48u pd=2.48u
 
+* idle
+* STROBE and STROBEB are both low only while the shifters hold the loop out of use, and then the
+* idle line clears both holds, so that neither has two states in DC. The long series PMOS make
+* the line rise in about 4 ns, so the overlap of the two lines at the strobe's falling edge,
+* a fraction of a nanosecond, does not clear the decision just taken.
+XMIDLEPA IDLEMID STROBE VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.12p ad=0.12p ps=0.98u pd=0.98u
+XMIDLEPB IDLE STROBEB IDLEMID VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.12p ad=0.12p ps=0.98u pd=0.98u
+XMIDLENA IDLE STROBE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
+XMIDLENB IDLE STROBEB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
+
 * decision hold
 * Equal inverters take the latch outputs, so the hold's state does not load one of them more
 * than the other. Loaded straight by NAND gates, the latch always went the hold's way.
@@ -43,6 +53,7 @@ XMHAP HOLDAMID SETB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=
 XMHAQ HOLD HOLDB HOLDAMID VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 XMHAN HOLD SETB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
 XMHAM HOLD HOLDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
+XMHAR HOLD IDLE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
 XMHBP HOLDBMID SETA VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 XMHBQ HOLDB HOLD HOLDBMID VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 XMHBN HOLDB SETA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
@@ -116,6 +127,7 @@ XMFBN FLAGBACK FLAGHOLDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24
 XMFBP FLAGBACK FLAGHOLDB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.48u pd=2.48u
 XMFKN FLAGBACK STROBEB FLAGHOLD VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
 XMFKP FLAGBACK STROBE FLAGHOLD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.48u pd=2.48u
+XMFR FLAGHOLD IDLE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.48u pd=2.48u ; overcomes the two PMOS halves of the gates, both on while idle
 XMFON FLAG FLAGHOLDB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.48u pd=2.48u
 XMFOP FLAG FLAGHOLDB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 

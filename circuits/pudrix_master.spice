@@ -23,6 +23,12 @@ XCF2 BIASF2 VSS cap_cmim w=44.7u l=44.7u
 XRCENTRE VCM CENTRE VSS rppd w=1u l=77.1u ; 20 kohm
 XCCENTRE CENTRE VSS cap_cmim w=57.71u l=57.71u ; 5 pF, 100 ns
 
+* centre precharge
+* VCM's follower can sink but sources only its 20 uA, which took 2.5 us to charge Cm and the dummy
+* pair after a supply ramp. This follower lifts the centre to VDD less its threshold, about 2.2 V at
+* tt with the body effect, and is off once the tie has brought the centre up to VCM.
+XMPRECHARGE VDD VDD CENTRE VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.4p ad=1.7p ps=12.96u pd=6.68u ; 0.3 mA at 0.5 V overdrive
+
 * tap string
 * One 62.5 ohm unit carries vT / 2 at 200 uA and seven carry k vT / 2, so k is a count of equal
 * resistors and holds over temperature. RH sets the two preset levels k vT h apart and leaves
@@ -91,15 +97,18 @@ XSDN1 OUTN WINDOWP DUMMYMIDN VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96
 XSDN2 DUMMYMIDN WINDOWN DUMMYN VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 XSSHORT1 OUTP WINDOWP SHORTMID VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 XSSHORT2 SHORTMID WINDOWN OUTN VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
-XCDP DUMMYP VSS cap_cmim w=67.59u l=67.59u
-XCDN DUMMYN VSS cap_cmim w=67.59u l=67.59u
+XCDP DUMMYP VSS cap_cmim w=66.37u l=66.37u
+XCDN DUMMYN VSS cap_cmim w=66.37u l=66.37u
 
 * Cm
-* 6.86 pF a side, set on the extracted master so that the mid preset's plate voltage at the
-* strobe crosses zero at code 36.5 at tt. The comparator's inputs, the preset switches and the
-* chopper's charge make up the rest of the plate's load.
-XCMP CMP VSS cap_cmim w=67.59u l=67.59u
-XCMN CMN VSS cap_cmim w=67.59u l=67.59u
+* 6.62 pF a side, set on the extracted master with the phases that the logic, its buffers and the
+* shifters give, so that the mid preset's plate voltage at the strobe crosses zero at code 36.5 at
+* tt, where the filter's cutoff is 20 MHz. With 6.86 pF these phases crossed at code 43.1 and the
+* ideal ones of the master bench at 36.5, so that bench now reads low by the difference. A step of
+* Cm moved the crossing as a plate load of about 9.6 pF would, so the comparator's inputs, the
+* preset switches and the chopper's charge weigh more than their size suggests.
+XCMP CMP VSS cap_cmim w=66.37u l=66.37u
+XCMN CMN VSS cap_cmim w=66.37u l=66.37u
 
 * preset
 XSPP CMP PRESETB PRESETP VDD sg13_hv_pmos w=80u l=0.45u ng=8 as=19.2p ad=19.2p ps=83.84u pd=83.84u ; 0.14 kohm at slow_cold, a quarter of the preset loop's resistance

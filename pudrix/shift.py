@@ -28,6 +28,9 @@ VDDD_OUTPUTS = LEVELS[26:]
 TRIM_CODE = 45
 PARKED = {"PRESET": 1, "WINDOWP": 0, "WINDOWN": 0, "STROBE": 0, "SWAP": 0, "LEVEL": 0}
 
+# STROBEB falls with STROBE while the selector is off, which the comparator reads as idle
+PARKED_COMPLEMENTS = {"STROBEB": 0}
+
 
 def crossings(time, signal, level, direction, start=None, end=None):
     """Times where the signal crosses level in the given direction (+1 rising, -1 falling), interpolated."""
@@ -151,6 +154,8 @@ def expected_vddd_absent(name):
         return 1 - ((TRIM_CODE >> int(name[5:])) & 1)
     if name.startswith("CODE"):
         return (TRIM_CODE >> int(name[4:])) & 1
+    if name in PARKED_COMPLEMENTS:
+        return PARKED_COMPLEMENTS[name]
     if name.endswith("B"):
         return 1 - PARKED[name[:-1]]
     return PARKED[name]

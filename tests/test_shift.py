@@ -140,6 +140,8 @@ def test_parked_levels():
     assert shift.expected_vddd_absent("PRESET") == 1
     assert shift.expected_vddd_absent("PRESETB") == 0
     assert shift.expected_vddd_absent("WINDOWNB") == 1
+    assert shift.expected_vddd_absent("STROBE") == 0
+    assert shift.expected_vddd_absent("STROBEB") == 0
     assert [shift.expected_vddd_absent(f"CODE{bit}") for bit in range(6)] == [1, 0, 1, 1, 0, 1]
     assert [shift.expected_vddd_absent(f"CODEB{bit}") for bit in range(6)] == [0, 1, 0, 0, 1, 0]
 

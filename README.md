@@ -69,7 +69,7 @@ Every whole-IP transient is budgeted before it is written, because the tuning lo
 
 The last run of `.ci/run` on a clean clone, at commit c580589, took 1700 s of wall time.
 
-A lock of 20 us at a 0.5 ns step would take about 35 minutes a corner, so the tuning loop's bench needs a larger step between the clock's edges or a shorter record.
+With the tuning loop running, hand runs at tt on the branch tune-integration took about 2,970 points a simulated microsecond, at 25 ms a point on the control block and 77 ms on the whole IP, and the control block's lock in steps of at most 0.5 ns took over 30 minutes. Those benches are therefore not in CI yet (Automatic tuning, Status).
 
 ## Set-up
 

@@ -155,3 +155,27 @@ The review of that change (W1 of the design review) found that a detector timing
 ## No operating point for the whole IP with the tuning blocks
 
 With the shifters, master, comparator and co-simulated logic in place, no operating point of the whole IP converged at tt: gmin stepping, then source stepping, then the transient fallback all failed. Replacing blocks one at a time in hand runs of the tune bench's deck at tt (schematic blocks, extracted transconductor) showed two causes. The selector's and-or-invert gates into the DAC failed it with the logic held by ideal sources, and a NAND of NANDs in their place converged. The co-simulated logic failed it even in reset. With both changes and the logic held in reset by constant sources, the trim bench still lost the operating point in 4 of its 8 mismatch samples at tt, so the top level in main does not carry the tuning blocks yet, and this work stands on the branch tune-integration.
+
+## LOCK pin's buffer with its input and output on one node
+
+The logic's wrapper named the bridge's output for LOCK `lock` and the buffer's output `LOCK`, and ngspice folds node names to lower case, so the bridge drove the pin directly and the kit buffer sat with its input tied to its output. On the branch tune-integration the bridge now drives `lockdrive` and the buffer drives LOCK.
+
+## VCM slowed by the master's capacitors after a supply ramp
+
+With the tuning blocks in the top level on the branch tune-integration, the function bench at tt in the trim mode stopped with the output common mode still settling in its fit window. A hand run of its deck showed VCM at 2.03 V 0.6 us after the 1 us ramp and still rising 10 mV each 100 ns at 2.5 us. VCM comes from a PMOS follower that sinks freely but sources only its 20 uA bias, and the master's string centre reaches VCM through 20 kohm, so Cm and the dummy pair, about 27 pF, were charged from that 20 uA. An NMOS follower with its gate on VDD now precharges the centre to VDD less its threshold and turns off once the tie has brought the centre to VCM. The function bench on that branch then met both rows at tt, 29.03 dB and -0.30 dB, with VCM within 2 mV of its final 2.381 V from 1.2 us.
+
+## Function bench's stopband moved by a coarse step
+
+On the same branch, starting the tones at 3 us with a 10 ns largest step, so that the settling before them would cost little, gave a stopband of 31.58 dB at tt against 28.92 dB with the 0.5 ns step. The filter's truncation error let the step grow to about 1 ns under the tones, 12 points a period of 80 MHz, and gear integration damps a tone sampled that coarsely. The bench keeps its 0.5 ns largest step.
+
+## Crossing at code 43 with the real phases
+
+Cm was set on the master bench's ideal phases, crossing at code 36.5 at tt. Driven by the logic through the kit buffers and the shifters, the extracted master crossed at code 43.1 (a hand run of the master with the real phase edges at tt), so the loop would have tuned the filter about 3 % high. The break-before-make window gates and the switches' charge change the plate's effective load. A step of Cm moved the crossing as a plate load of about 9.6 pF would, and Cm is now 6.62 pF a side, set with the real phases (6.68 pF gave code 38.2 in the same bench). At code 36 the frozen whole IP's AC gave 19.95 and 9.97 MHz at tt. The master bench with ideal phases now reads low by the difference.
+
+## Lock transient stopped in the master's cascode HBT
+
+The control block's lock transient at tt, a hand run on the branch tune-integration, stopped with a step too small at 8.70 us, in the cascode HBT Q8 of the master's transconductor, after ngspice reported NaN in the HBT's temperature limiting. With ngspice's truncation tolerance for XSPICE decks raised back to 7 it stopped the same way at 8.90 us. Each time, a quiet slot had let the step grow to 10 ns, a clock edge was crossed in steps of 1 and 2 ns, and Newton failed as the phase lines began to switch, with every node in its normal range at the last good point. The 10 ns steps were also inaccurate, giving +0.50 mV on the plates at code 43 where 0.5 ns steps give -0.48 mV. With steps of at most 0.5 ns the same deck ran through 9.3 us, but took 35,180 points and 1,167 s of CPU, so the tune bench runs outside CI (`make tune`).
+
+## Two states of the comparator's holds in DC
+
+With the tuning blocks in the top level on the branch tune-integration, the trim bench's operating point failed in mismatch sample 3 at tt, and an operating point of that deck alone converged once the comparator's flag hold was forced. In the trim mode the strobe lines stand still, so the decision and flag holds had two solutions each. A line that is high only while STROBE and STROBEB are both low now clears both holds, and the shifters hold STROBEB low whenever the selector gives the DAC the pins' code. That sample then converged, but samples 2 to 5 each still failed in one of their decks, and removing the master's transconductor made every failing deck converge, so the fragility now lies in the parked master, whose failing decks report singular matrices on HBT nodes. With the level line at 1, as the logic's reset gives it, even sample 1 fails. This stands open, and the top level in main does not carry the tuning blocks.

@@ -19,12 +19,12 @@ The master is one pudrix_gm, the drawn cell itself, at the filter cells' current
 | input chopper | sg13_hv PMOS switches with their gates pulled to VSS, because every switched node sits near VCM (VDD - 0.9 V), where an NMOS has no overdrive at 3.0 V; they give the master +vT in period 3, -vT in period 4 and both inputs at the string's centre otherwise |
 | output chopper | the outputs reach Cm straight in period 3 and crossed in period 4, each driven by the same line as the input chopper's switches of that period |
 | dummy load | outside the window the outputs are shorted together and loaded by a capacitor pair equal to Cm to VSS, so the cell's common-mode loop stays closed at its designed load |
-| Cm | one cap_cmim of 6.86 pF to VSS a side, set with the extracted master so that the plates cross zero at code 36.5 at tt |
+| Cm | one cap_cmim of 6.62 pF to VSS a side, set with the extracted master driven by the logic, the kit buffers and the shifters, so that the plates cross zero at code 36.5 at tt, where the filter's cutoff is 20 MHz |
 | preset and hold | periods 1 and 2 preset the plates to VCM -/+ k vT (1 + h) / 2 or VCM -/+ k vT (1 - h) / 2 from the string, chosen by the level line, and period 5 leaves them floating for the comparator, which then reads zero at lock with one input pair |
-| taps | one rppd string of equal 62.5 ohm units carries 200 uA from a PMOS source to an NMOS sink, so vT (25 mV), k vT (7 units, 176 mV) and h (0.51 mV between the presets) are resistor ratios; the current lets a preset settle to 0.1 mV in 54 ns at slow_cold, and the centre reaches VCM through 20 kohm and 5 pF, because a straight tie kicked VCM by 78 mV at the switch edges |
+| taps | one rppd string of equal 62.5 ohm units carries 200 uA from a PMOS source to an NMOS sink, so vT (25 mV), k vT (7 units, 176 mV) and h (0.51 mV between the presets) are resistor ratios; the current lets a preset settle to 0.1 mV in 54 ns at slow_cold, and the centre reaches VCM through 20 kohm and 5 pF, because a straight tie kicked VCM by 78 mV at the switch edges; an NMOS follower from VDD precharges the centre after a supply ramp, since VCM's own follower sources only 20 uA |
 | bias filter | an RC of at most 0.1 us on the master's own taps of BIAS1 and BIAS2, so that a 16-code step settles within the one-slot wait, while it still keeps the sharpest switching edges off the filter's lines |
 
-The master stays biased in every mode but PD. With these values the master bench (`signoff sim signoff/pudrix.toml master`, extracted transconductor, ideal phases) puts the crossing at code 36.49 at tt, 57.60 at slow_cold and 14.41 at fast_hot, with 0.67 mV at the plates a code step at tt. The master takes 1.29 mA and the comparator 0.15 mA at tt.
+The master stays biased in every mode but PD. The master bench (`signoff sim signoff/pudrix.toml master --corner tt`, extracted transconductor, ideal phases) puts the crossing at code 30.09 at tt with 0.68 mV at the plates a code step, 6.4 codes below the crossing with the real phases, because its ideal phases leave out the switches' charge and the window gates' timing. The master takes 1.31 mA and the comparator 0.15 mA at tt in that run.
 
 ## Sequence
 
@@ -39,7 +39,7 @@ One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flo
 | 6 | Cm held | latch strobed |
 | 7, 8 | Cm held | decision and flag read by the logic |
 
-The comparator is an NMOS preamplifier at VCM, a regenerative latch and a hold, with a preamplifier offset of 0.49 mV sigma over 20 mismatch samples at tt (comparator_offset bench). Its inputs are swapped on every other slot and the logic undoes the swap. The level line alternates every two slots between the presets k vT (1 + h) and k vT (1 - h), 0.45 mV apart at the strobe, about 0.67 of a code step. Once locked, the logic votes over each group of four slots: down only if both slots at the upper preset say the charge is above it, up only if both at the lower preset say it is below. The dead band is then at least 0.67 of a step to each side whatever the comparator's offset, which only widens it, so a settled loop holds its code and makes no limit cycle.
+The comparator is an NMOS preamplifier at VCM, a regenerative latch and a hold, with a preamplifier offset of 0.49 mV sigma over 20 mismatch samples at tt (comparator_offset bench). Its inputs are swapped on every other slot and the logic undoes the swap. The level line alternates every two slots between the presets k vT (1 + h) and k vT (1 - h), 0.45 mV apart at the strobe, about 0.67 of a code step. Once locked, the logic votes over each group of four slots: down only if both slots at the upper preset say the charge is above it, up only if both at the lower preset say it is below. The dead band is then at least 0.67 of a step to each side whatever the comparator's offset, which only widens it, so a settled loop holds its code and makes no limit cycle. While STROBE and STROBEB are both low, which the shifters give whenever the selector feeds the DAC the pins' code, a slow line clears the decision and flag holds, so that neither has two states in DC.
 
 ## Logic
 
@@ -75,7 +75,7 @@ pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the co
 | Bench | What it runs | Figures |
 |---|---|---|
 | logic | Icarus reset test and the self-checking bench around a behavioural master and comparator with a seeded offset and noise, and a yosys synthesis on sg13g2_stdcell | failures |
-| tune | master, comparator, shifters, bias and logic in d_cosim from RSTN to LOCK, then the filter's AC at the frozen code in both ranges | tuned_f3db_20_mhz, tuned_f3db_10_mhz, lock_us, code |
+| tune | the control block (master, comparator, shifters, bias, pins and logic in d_cosim) from rest to LOCK in steps of at most 0.5 ns, then the whole IP's AC at the frozen code in both ranges | tuned_f3db_20_mhz, tuned_f3db_10_mhz, lock_us, code |
 | spur | the whole IP locked with the input at rest, the largest line from 100 kHz to 40 MHz at the output | spur_uv |
 | sequence | VDDD late, VDD late and VDDD absent | code error and cutoff of each |
 | function | the whole IP in AUTO mode from a supply ramp, the tones applied once LOCK is high | as before |
@@ -83,4 +83,17 @@ pudrix_shift holds sg13_hv cross-coupled up-shifters from VDDD to VDD for the co
 
 ## Status
 
-The logic, the master with its comparator, and the shifters are built as subcircuits and RTL with their own benches, and the top level does not yet carry them. The logic bench passes 192 cases with 12 listed misses and synthesises to 41 flip-flops (`signoff sim signoff/pudrix.toml logic`). The master bench gives the crossings above on the extracted transconductor with ideal phases. With all blocks in the whole IP, hand runs at tt found two things that keep them out. An operating point of the whole IP converged only with the selector's NAND gates and the logic held in reset by constant sources, and even so the trim bench lost the operating point in 4 of its 8 mismatch samples (`signoff sim signoff/pudrix.toml trim --corner tt`). The tune bench, which ran the whole IP from rest to LOCK, did not finish within signoff's 30 minutes at tt. The start-up bench with the tuning released at 30 us gave 7.89 mA against the specification's 8 mA and took 15 minutes. The work stands on the branch tune-integration, and the rows of the tuning loop are on the pending list.
+The logic, the master with its comparator, and the shifters are built as subcircuits and RTL with their own benches, and the top level in main does not yet carry them. The logic bench passes 192 cases with 12 listed misses and synthesises to 41 flip-flops (`signoff sim signoff/pudrix.toml logic`). The shift bench at tt gives periods 3 and 4 of 49.87 and 49.57 ns, a clock-loss flag after 650 ns, VDDD thresholds of 0.961 and 0.847 V and 1.41 uA in power-down (`signoff sim signoff/pudrix.toml shift --corner tt`, schematic).
+
+The integration stands on the branch tune-integration, where the top level carries the blocks, the trim-mode benches hold the logic in reset with constant sources, and `make tune` runs the tune bench from its own configuration. Hand runs there at tt, schematic blocks with the extracted transconductor, gave these results.
+
+| Run | Result |
+|---|---|
+| function bench, trim mode | both rows met, 29.03 dB and -0.30 dB, once the centre's precharge let VCM settle |
+| master with the real phase edges | crossing at code 43.1 with 6.86 pF, 38.2 with 6.68 pF, so Cm is now 6.62 pF |
+| whole IP's AC at code 36 | 19.95 MHz and 9.97 MHz |
+| whole IP's AC at code 37 | no operating point |
+| control block from rest, steps of at most 0.5 ns | through 9.3 us in 35,180 points and 1,167 s of CPU, before LOCK |
+| trim bench, 8 mismatch samples | samples 2 to 5 each lost the operating point in one deck |
+
+Two things keep the blocks out of the top level in main. The whole IP's operating point in the trim mode is fragile, and the failing decks converge once the master's transconductor is removed, so every whole-IP bench of the trim mode would risk its rows. The transients with the loop running cost too much for CI. The control block took about 2,970 accepted points a simulated microsecond during the search with 10 ns steps and stopped in the master's cascode HBT, and with 0.5 ns steps it takes over 30 minutes to LOCK at tt. At 77 ms a point for the whole IP on the extracted cells, the function bench in AUTO mode, the spur bench and the start-up with the tuning running would each take well over DR19's 10 minutes a corner, so they are not written. The tuning rows are on the pending list with these reasons. The same hand run also put the two presets 0.95 mV apart at the strobe, about 1.4 code steps, against the 0.45 mV above.

@@ -35,8 +35,8 @@ XMRLB LATCHB STROBE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.48p ad=0.48p ps=
 * idle
 * STROBE and STROBEB are both low only while the shifters hold the loop out of use, and then the
 * idle line clears both holds, so that neither has two states in DC. The long series PMOS make
-* the line rise in about 4 ns, so the overlap of the two lines at the strobe's falling edge,
-* a fraction of a nanosecond, does not clear the decision just taken.
+* the line rise slowly, so that the overlap of the two lines at the strobe's falling edge does not
+* clear the decision just taken. No transient with the loop running has exercised it yet.
 XMIDLEPA IDLEMID STROBE VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.12p ad=0.12p ps=0.98u pd=0.98u
 XMIDLEPB IDLE STROBEB IDLEMID VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.12p ad=0.12p ps=0.98u pd=0.98u
 XMIDLENA IDLE STROBE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
@@ -53,7 +53,7 @@ XMHAP HOLDAMID SETB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=
 XMHAQ HOLD HOLDB HOLDAMID VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 XMHAN HOLD SETB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
 XMHAM HOLD HOLDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
-XMHAR HOLD IDLE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u
+XMHAR HOLD IDLE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u ; as the hold's own pull-downs, against one 4 um PMOS with its series device off
 XMHBP HOLDBMID SETA VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 XMHBQ HOLDB HOLD HOLDBMID VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.48u pd=4.48u
 XMHBN HOLDB SETA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.48u pd=1.48u

@@ -25,9 +25,11 @@ XCCENTRE CENTRE VSS cap_cmim w=57.71u l=57.71u ; 5 pF, 100 ns
 
 * centre precharge
 * VCM's follower can sink but sources only its 20 uA, which took 2.5 us to charge Cm and the dummy
-* pair after a supply ramp. This follower lifts the centre to VDD less its threshold, about 2.2 V at
-* tt with the body effect, and is off once the tie has brought the centre up to VCM.
-XMPRECHARGE VDD VDD CENTRE VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.4p ad=1.7p ps=12.96u pd=6.68u ; 0.3 mA at 0.5 V overdrive
+* pair after a supply ramp. This follower lifts the centre towards VDD less its threshold, and with
+* VCM only 0.9 V below VDD it is off once the tie has brought the centre there. In the function
+* bench at tt the centre reached 2.17 V as the 1 us ramp ended and settled 14 mV under VCM. The
+* other corners are not run yet.
+XMPRECHARGE VDD VDD CENTRE VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.4p ad=1.7p ps=12.96u pd=6.68u ; square-law 0.3 mA at 0.5 V overdrive, 32 pF up 2 V in about 0.2 us
 
 * tap string
 * One 62.5 ohm unit carries vT / 2 at 200 uA and seven carry k vT / 2, so k is a count of equal
@@ -101,12 +103,12 @@ XCDP DUMMYP VSS cap_cmim w=66.37u l=66.37u
 XCDN DUMMYN VSS cap_cmim w=66.37u l=66.37u
 
 * Cm
-* 6.62 pF a side, set on the extracted master with the phases that the logic, its buffers and the
-* shifters give, so that the mid preset's plate voltage at the strobe crosses zero at code 36.5 at
-* tt, where the filter's cutoff is 20 MHz. With 6.86 pF these phases crossed at code 43.1 and the
-* ideal ones of the master bench at 36.5, so that bench now reads low by the difference. A step of
-* Cm moved the crossing as a plate load of about 9.6 pF would, so the comparator's inputs, the
-* preset switches and the chopper's charge weigh more than their size suggests.
+* 6.62 pF a side, aimed at a crossing at code 36.5 at tt, where the filter's cutoff is 20 MHz, with
+* the phases that the logic, its buffers and the shifters give. With those phases the extracted
+* master crossed at code 43.1 with 6.86 pF and at 38.2 with 6.68 pF, and 6.62 pF extrapolates the
+* two, not yet run. The master bench's ideal phases cross at code 30.1 with it. A step of Cm moved
+* the crossing as a plate load of about 9.6 pF would, so the comparator's inputs, the preset
+* switches and the chopper's charge weigh more than their size suggests.
 XCMP CMP VSS cap_cmim w=66.37u l=66.37u
 XCMN CMN VSS cap_cmim w=66.37u l=66.37u
 

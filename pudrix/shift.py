@@ -26,10 +26,8 @@ VDDD_OUTPUTS = LEVELS[26:]
 
 # the pins' code and the parked phases while VDDD is absent
 TRIM_CODE = 45
-PARKED = {"PRESET": 1, "WINDOWP": 0, "WINDOWN": 0, "STROBE": 0, "SWAP": 0, "LEVEL": 0}
-
 # STROBEB falls with STROBE while the selector is off, which the comparator reads as idle
-PARKED_COMPLEMENTS = {"STROBEB": 0}
+PARKED = {"PRESET": 1, "WINDOWP": 0, "WINDOWN": 0, "STROBE": 0, "STROBEB": 0, "SWAP": 0, "LEVEL": 0}
 
 
 def crossings(time, signal, level, direction, start=None, end=None):
@@ -154,11 +152,9 @@ def expected_vddd_absent(name):
         return 1 - ((TRIM_CODE >> int(name[5:])) & 1)
     if name.startswith("CODE"):
         return (TRIM_CODE >> int(name[4:])) & 1
-    if name in PARKED_COMPLEMENTS:
-        return PARKED_COMPLEMENTS[name]
-    if name.endswith("B"):
-        return 1 - PARKED[name[:-1]]
-    return PARKED[name]
+    if name in PARKED:
+        return PARKED[name]
+    return 1 - PARKED[name.removesuffix("B")]
 
 
 def levels(data):

@@ -67,9 +67,9 @@ Every whole-IP transient is budgeted before it is written, because the tuning lo
 | pd | 12 us | 10 ns | 1.5 to 2 min |
 | startup | 40 us | 10 ns | 2 to 2.5 min |
 
-The last run of `.ci/run` on a clean clone, at commit c580589, took 1700 s of wall time.
+The last run of `.ci/run` on a clean clone, at commit d86a70c, took 1489 s of wall time.
 
-With the tuning loop running, hand runs at tt on the branch tune-integration took about 2,970 points a simulated microsecond, at 25 ms a point on the control block and 77 ms on the whole IP, and the control block's lock in steps of at most 0.5 ns took over 30 minutes. Those benches are therefore not in CI yet (Automatic tuning, Status).
+With the tuning loop running, hand runs at tt on the branch tune-integration took about 2,970 points a simulated microsecond, at 25 ms a point on the control block and 77 ms on the whole IP, and the control block's lock in steps of at most 0.5 ns did not reach LOCK within 90 minutes. Those benches are therefore not in CI yet (Automatic tuning, Status).
 
 ## Set-up
 

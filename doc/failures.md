@@ -170,11 +170,11 @@ On the same branch, starting the tones at 3 us with a 10 ns largest step, so tha
 
 ## Crossing at code 43 with the real phases
 
-Cm was set on the master bench's ideal phases, crossing at code 36.5 at tt. Driven by the logic through the kit buffers and the shifters, the extracted master crossed at code 43.1 (a hand run of the master with the real phase edges at tt), so the loop would have tuned the filter about 3 % high. The break-before-make window gates and the switches' charge change the plate's effective load. A step of Cm moved the crossing as a plate load of about 9.6 pF would, and Cm is now 6.62 pF a side, set with the real phases (6.68 pF gave code 38.2 in the same bench). At code 36 the frozen whole IP's AC gave 19.95 and 9.97 MHz at tt. The master bench with ideal phases now reads low by the difference.
+Cm was set on the master bench's ideal phases, crossing at code 36.5 at tt. Driven by the logic through the kit buffers and the shifters, the extracted master crossed at code 43.1 (a hand run of the extracted master with the real phase edges at tt), so the loop would have tuned the filter about 3 % high. The break-before-make window gates and the switches' charge change the plate's effective load. A step of Cm moved the crossing as a plate load of about 9.6 pF would, and Cm is now 6.62 pF a side, extrapolated from that and from 6.68 pF, which gave code 38.2 in the same bench. 6.62 pF itself has not been run. At code 36 the frozen whole IP's AC gave 19.95 and 9.97 MHz at tt. The master bench with ideal phases now reads low by the difference.
 
 ## Lock transient stopped in the master's cascode HBT
 
-The control block's lock transient at tt, a hand run on the branch tune-integration, stopped with a step too small at 8.70 us, in the cascode HBT Q8 of the master's transconductor, after ngspice reported NaN in the HBT's temperature limiting. With ngspice's truncation tolerance for XSPICE decks raised back to 7 it stopped the same way at 8.90 us. Each time, a quiet slot had let the step grow to 10 ns, a clock edge was crossed in steps of 1 and 2 ns, and Newton failed as the phase lines began to switch, with every node in its normal range at the last good point. The 10 ns steps were also inaccurate, giving +0.50 mV on the plates at code 43 where 0.5 ns steps give -0.48 mV. With steps of at most 0.5 ns the same deck ran through 9.3 us, but took 35,180 points and 1,167 s of CPU, so the tune bench runs outside CI (`make tune`).
+The control block's lock transient at tt, a hand run on the branch tune-integration, stopped with a step too small at 8.70 us, in the cascode HBT Q8 of the master's transconductor, after ngspice reported NaN in the HBT's temperature limiting. With ngspice's truncation tolerance for XSPICE decks raised back to 7 it stopped the same way at 8.90 us. Each time, a quiet slot had let the step grow to 10 ns, a clock edge was crossed in steps of 1 and 2 ns, and Newton failed as the phase lines began to switch, with every node in its normal range at the last good point. The 10 ns steps were also inaccurate, giving +0.50 mV on the plates at code 43 where 0.5 ns steps give -0.48 mV. With steps of at most 0.5 ns the same deck ran through 9.3 us, but took 35,180 points and 1,167 s of CPU, and `make tune` at tt did not reach LOCK within its 90 minutes, so the tune bench runs outside CI.
 
 ## Two states of the comparator's holds in DC
 

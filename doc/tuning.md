@@ -19,12 +19,12 @@ The master is one pudrix_gm, the drawn cell itself, at the filter cells' current
 | input chopper | sg13_hv PMOS switches with their gates pulled to VSS, because every switched node sits near VCM (VDD - 0.9 V), where an NMOS has no overdrive at 3.0 V; they give the master +vT in period 3, -vT in period 4 and both inputs at the string's centre otherwise |
 | output chopper | the outputs reach Cm straight in period 3 and crossed in period 4, each driven by the same line as the input chopper's switches of that period |
 | dummy load | outside the window the outputs are shorted together and loaded by a capacitor pair equal to Cm to VSS, so the cell's common-mode loop stays closed at its designed load |
-| Cm | one cap_cmim of 6.62 pF to VSS a side, set with the extracted master driven by the logic, the kit buffers and the shifters, so that the plates cross zero at code 36.5 at tt, where the filter's cutoff is 20 MHz |
+| Cm | one cap_cmim of 6.62 pF to VSS a side, aimed at a crossing at code 36.5 at tt, where the filter's cutoff is 20 MHz, with the extracted master driven by the logic, the kit buffers and the shifters; it extrapolates the crossings at 6.86 and 6.68 pF below and has not been run itself |
 | preset and hold | periods 1 and 2 preset the plates to VCM -/+ k vT (1 + h) / 2 or VCM -/+ k vT (1 - h) / 2 from the string, chosen by the level line, and period 5 leaves them floating for the comparator, which then reads zero at lock with one input pair |
 | taps | one rppd string of equal 62.5 ohm units carries 200 uA from a PMOS source to an NMOS sink, so vT (25 mV), k vT (7 units, 176 mV) and h (0.51 mV between the presets) are resistor ratios; the current lets a preset settle to 0.1 mV in 54 ns at slow_cold, and the centre reaches VCM through 20 kohm and 5 pF, because a straight tie kicked VCM by 78 mV at the switch edges; an NMOS follower from VDD precharges the centre after a supply ramp, since VCM's own follower sources only 20 uA |
 | bias filter | an RC of at most 0.1 us on the master's own taps of BIAS1 and BIAS2, so that a 16-code step settles within the one-slot wait, while it still keeps the sharpest switching edges off the filter's lines |
 
-The master stays biased in every mode but PD. The master bench (`signoff sim signoff/pudrix.toml master --corner tt`, extracted transconductor, ideal phases) puts the crossing at code 30.09 at tt with 0.68 mV at the plates a code step, 6.4 codes below the crossing with the real phases, because its ideal phases leave out the switches' charge and the window gates' timing. The master takes 1.31 mA and the comparator 0.15 mA at tt in that run.
+The master stays biased in every mode but PD. The master bench (`signoff sim signoff/pudrix.toml master --corner tt`, extracted transconductor, ideal phases) puts the crossing at code 30.09 at tt with 0.68 mV at the plates a code step, 6.4 codes below the 36.5 that Cm aims at with the real phases, because its ideal phases leave out the switches' charge and the window gates' timing. The master takes 1.31 mA and the comparator 0.15 mA at tt in that run.
 
 ## Sequence
 
@@ -90,10 +90,11 @@ The integration stands on the branch tune-integration, where the top level carri
 | Run | Result |
 |---|---|
 | function bench, trim mode | both rows met, 29.03 dB and -0.30 dB, once the centre's precharge let VCM settle |
-| master with the real phase edges | crossing at code 43.1 with 6.86 pF, 38.2 with 6.68 pF, so Cm is now 6.62 pF |
+| master with the real phase edges | crossing at code 43.1 with 6.86 pF and 38.2 with 6.68 pF, from which Cm is now 6.62 pF, not yet run |
 | whole IP's AC at code 36 | 19.95 MHz and 9.97 MHz |
 | whole IP's AC at code 37 | no operating point |
 | control block from rest, steps of at most 0.5 ns | through 9.3 us in 35,180 points and 1,167 s of CPU, before LOCK |
 | trim bench, 8 mismatch samples | samples 2 to 5 each lost the operating point in one deck |
+| `make tune` at tt, the same transient to LOCK | not finished within its 90 minutes |
 
-Two things keep the blocks out of the top level in main. The whole IP's operating point in the trim mode is fragile, and the failing decks converge once the master's transconductor is removed, so every whole-IP bench of the trim mode would risk its rows. The transients with the loop running cost too much for CI. The control block took about 2,970 accepted points a simulated microsecond during the search with 10 ns steps and stopped in the master's cascode HBT, and with 0.5 ns steps it takes over 30 minutes to LOCK at tt. At 77 ms a point for the whole IP on the extracted cells, the function bench in AUTO mode, the spur bench and the start-up with the tuning running would each take well over DR19's 10 minutes a corner, so they are not written. The tuning rows are on the pending list with these reasons. The same hand run also put the two presets 0.95 mV apart at the strobe, about 1.4 code steps, against the 0.45 mV above.
+Two things keep the blocks out of the top level in main. The whole IP's operating point in the trim mode is fragile, and the failing decks converge once the master's transconductor is removed, so every whole-IP bench of the trim mode would risk its rows. The transients with the loop running cost too much for CI. The control block took about 2,970 accepted points a simulated microsecond during the search with 10 ns steps and stopped in the master's cascode HBT, and with 0.5 ns steps `make tune` did not reach LOCK within its 90 minutes at tt. At 77 ms a point for the whole IP on the extracted cells, the function bench in AUTO mode, the spur bench and the start-up with the tuning running would each take well over DR19's 10 minutes a corner, so they are not written. The tuning rows are on the pending list with these reasons. The comparator's idle line and the shifters' STROBEB change ran in the shift bench at tt and in operating points, but in no transient with the loop running. A hand run with the real phases also put the two presets 0.95 mV apart at the strobe, about 1.4 code steps, against the 0.45 mV above.

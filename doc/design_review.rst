@@ -326,8 +326,9 @@ hand and with single-device decks of the kit. Its cases are C1 to C5.
      - low
      - The pd bench starts from an operating point solved with PD high, which is the leakage
        equilibrium of the simulator, and PD falls 4 us later.
-     - Rows wake and pd_current at every corner.
-     - met at three corners
+     - Rows wake and pd_current at every corner, with the nodes held by the sign-off shunts. A
+       short power-down has no bench.
+     - met at three corners, long power-down only
 
 Review of the tuning plan
 -------------------------

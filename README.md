@@ -45,15 +45,15 @@ The datasheet (`doc/datasheet.md`) gives every row with its limit, typical and w
 | Lowest HBT collector-emitter voltage, RANGE switched under the tone | range_toggle | 0.38 V | 0.29 V (fast_hot) | 0.25 V, project's own |
 | Largest HBT collector-emitter voltage | range_toggle | | 1.26 V (slow_cold) | 1.5 V |
 | Supply current | startup | 6.53 mA | | 8 mA |
-| VDD current with PD high | pd | 2.5 uA | 3.2 uA (fast_hot) | 10 uA at tt and slow_cold, 50 uA at fast_hot, project's own |
-| From PD low to settled nodes and output | pd | 0.53 us | 0.55 us (slow_cold) | 5 us, project's own |
+| VDD current with PD high, sign-off shunts included | pd | 2.5 uA | 3.2 uA (fast_hot) | 10 uA at tt and slow_cold, 50 uA at fast_hot, project's own |
+| From PD low to settled nodes and output, nodes held by the sign-off shunts | pd | 0.53 us | 0.55 us (slow_cold) | 5 us, project's own |
 | Largest HBT collector-emitter voltage in power-down and wake | pd | 1.21 V | 1.25 V (slow_cold) | 1.5 V, project's own |
 | Largest tuning DAC step error from 0.481 %, 64 codes | dac | 0.004 % | 0.006 % (slow_cold) | 0.1 %, project's own |
 | Tuning DAC steps that do not raise the transconductance | dac | 0 | 0 | 0, project's own |
 | IE1 within 0.1 % after a one-code step, 31 to 32 and back | dac | 0.15 us | 0.19 us (slow_cold) | reported |
 | Cutoff of the behavioural model against the transistors, worse range | model | 0.59 % | 0.60 % (fast_hot) | 3 % |
 
-The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). At the operating point the lowest collector-emitter voltage belongs to Q5 and Q6 at the hot corners, whose drops below VD fall with temperature to give them room. At the tone's peak it is Q7 and Q8, and while the bank plates are walked down after a RANGE edge it is Q7 and Q8 of a node 1 cell. Moving VB at fast_hot showed gain and THD unchanged with Q7 down to 0.24 V (design review, DR20). The model row compares the filter built from six behavioural cells, each fitted to the extracted cell at the same corner, with the transistor filter at code 4. The crossings and the mismatch spread over 20 samples, with one extracted cell's transconductance spread, are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
+The same run meets every other row at all three corners, and its report holds the figures of each corner (`build/signoff/pudrix/spec/table.md`). At the operating point the lowest collector-emitter voltage belongs to Q5 and Q6 at the hot corners, whose drops below VD fall with temperature to give them room. At the tone's peak it is Q7 and Q8, and while the bank plates are walked down after a RANGE edge it is Q7 and Q8 of a node 1 cell. Moving VB at fast_hot showed gain and THD unchanged with Q7 down to 0.24 V (design review, DR20). The power-down rows were taken with the sign-off options' 100 pS shunt on every node. The shunts draw most of the VDD current given, so that figure bounds the IP's own current from above, and they hold the floating filter nodes, so a part can take longer to wake than the figure given, above all after a short power-down. The model row compares the filter built from six behavioural cells, each fitted to the extracted cell at the same corner, with the transistor filter at code 4. The crossings and the mismatch spread over 20 samples, with one extracted cell's transconductance spread, are in `doc/crossings.md`. They ran with the extracted pudrix_gm, and every row that signoff judged there was met at all seven crossings.
 
 ## Sign-off time
 

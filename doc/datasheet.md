@@ -59,6 +59,8 @@ In power-down the IREF pin keeps its own diodes, so an outside reference current
 | Source | 200 ohm per side |
 | Load | 50 ohm and 1 pF per side |
 | References | VREF 1.20 V, IREF 50 uA |
+| Supply ramp | from 0 V in 10 us or longer |
+| Sequence | VREF and IREF applied once VDD is within its range |
 
 ## Electrical characteristics
 
@@ -86,10 +88,10 @@ The figures below come from `signoff run signoff/pudrix.toml` as `.ci/run` makes
 | Output noise, 10 kHz to 40 MHz, 20 MHz range, trimmed code | trim | 400 uV rms at most | 334 uV rms | 360 uV rms (fast_hot) |
 | Common-mode loop phase margin, worst node, both ranges, codes 0 and 7 | cmloop | 50 degrees at least | 76.0 degrees | 69.4 degrees (fast_hot) |
 | Bias loop phase margin, DAC codes 0 and 63 | biasloop | 50 degrees at least | 72.4 degrees | 69.7 degrees (fast_hot) |
-| Start-up, supply at 90 % to settled outputs and current | startup | 20 us at most | 0.88 us | 1.10 us (slow_cold) |
+| Start-up, supply at 90 % to settled outputs and current, VREF and IREF present before VDD | startup | 20 us at most | 0.88 us | 1.10 us (slow_cold) |
 | Supply current | startup | 8 mA at most, typical only | 6.53 mA | |
-| VDD current with PD high, project's own | pd | 10 uA at most, 50 uA at fast_hot | 2.54 uA | 3.16 uA (fast_hot) |
-| From PD low to every node's common mode and the output within 20 mV, project's own | pd | 5 us at most | 0.53 us | 0.55 us (slow_cold) |
+| VDD current with PD high, sign-off shunts included, project's own | pd | 10 uA at most, 50 uA at fast_hot | 2.54 uA | 3.16 uA (fast_hot) |
+| From PD low to every node's common mode and the output within 20 mV, nodes held by the sign-off shunts, project's own | pd | 5 us at most | 0.53 us | 0.55 us (slow_cold) |
 | Largest HBT collector-emitter voltage in power-down and wake, project's own | pd | 1.5 V at most | 1.21 V | 1.25 V (slow_cold) |
 | Largest tuning DAC step error from 0.481 %, project's own | dac | 0.1 % at most | 0.004 % | 0.006 % (slow_cold) |
 | Tuning DAC steps that do not raise the transconductance, project's own | dac | 0 | 0 | 0 |
@@ -109,9 +111,13 @@ The drawn cell's own configuration, `signoff run signoff/pudrix_gm.toml`, holds 
 
 The operating point leaves the least collector-emitter voltage to Q5 and Q6 at the hot corners (0.36 V at fast_hot) and to Q1 and Q2 at the cold one. At 125 C the headroom of Q1, Q5 and Q7 together is set by the quad's current density, so the drops below VD come from a chain current of VREF over half rppd and half rsil and fall by about a tenth from 27 C to 125 C, while the rsil drop to VD rises by as much and holds VCM and the loads. At the full-scale tone's peak Q7 and Q8 take the least, and while the bank plates walk down after a RANGE edge the cascode of a node 1 cell dips by another 25 mV. Moving VB by up to 75 mV at fast_hot, which took Q7 at the tone's peak from 0.35 V to 0.24 V, changed THD by 0.25 dB and the 4 MHz gain by 0.002 dB (design review, DR20). The kit states its npn13G2 model valid from 0.4 to 2.0 V collector-emitter, so the figures at the hot corners rest on the model below its fitted range.
 
+### Start-up
+
+The startup bench ramps VDD from 0 V in 10 us with VREF and IREF present from the start, and records no collector-emitter voltage. A much faster supply ramp, or VREF and IREF present while VDD ramps as in that bench, takes some HBTs above 1.5 V collector-emitter while VDD is still below its range. With the references present, BIAS2 turns the output sinks on before the filter nodes come up, so OUTP and OUTN sit near 0 V while the followers' collectors sit a VGS below VDD. The supply ramp and the sequence in the operating conditions avoid this.
+
 ### Power-down
 
-PD high stops every current from VDD. Both error amplifiers' tails open, both pass gates and both bias lines go to VSS, and the rail chain and the IE1 mirror are pulled off at their gates, so the followers' resistors hold VD, VB and VCM at VDD with no current. The outputs are pulled to VDD, above the followers' bases, and every HBT rests near VDD. The pd bench starts from an operating point with PD high, takes the VDD current over its last 2 us, and lets PD fall at 4 us.
+PD high stops every current from VDD. Both error amplifiers' tails open, both pass gates and both bias lines go to VSS, and the rail chain and the IE1 mirror are pulled off at their gates, so the followers' resistors hold VD, VB and VCM at VDD with no current. The outputs are pulled to VDD, above the followers' bases, and every HBT rests near VDD. The pd bench starts from an operating point with PD high, takes the VDD current over its last 2 us, and lets PD fall at 4 us. Both of its figures were taken with the sign-off options' 100 pS shunt on every node (rshunt of 1e10 ohm). In power-down most nodes sit near VDD, so the shunts draw most of the current given, and that figure bounds the IP's own current from above. The shunts also hold the floating filter nodes, so the wake figure is for nodes held by them, and a part can take longer to wake, above all after a short power-down.
 
 ### Tuning DAC
 

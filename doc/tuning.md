@@ -21,7 +21,7 @@ The master is one pudrix_gm, the drawn cell itself, at the filter cells' current
 | dummy load | outside the window the outputs are shorted together and loaded by a capacitor pair equal to Cm to VSS, so the cell's common-mode loop stays closed at its designed load |
 | Cm | one cap_cmim of 6.62 pF to VSS a side, aimed at a crossing at code 36.5 at tt, where the filter's cutoff is 20 MHz, with the extracted master driven by the logic, the kit buffers and the shifters; it extrapolates the crossings at 6.86 and 6.68 pF below and has not been run itself |
 | preset and hold | periods 1 and 2 preset the plates to VCM -/+ k vT (1 + h) / 2 or VCM -/+ k vT (1 - h) / 2 from the string, chosen by the level line, and period 5 leaves them floating for the comparator, which then reads zero at lock with one input pair |
-| taps | one rppd string of equal 62.5 ohm units carries 200 uA from a PMOS source to an NMOS sink, so vT (25 mV), k vT (7 units, 176 mV) and h (0.51 mV between the presets) are resistor ratios; the current lets a preset settle to 0.1 mV in 54 ns at slow_cold, and the centre reaches VCM through 20 kohm and 5 pF, because a straight tie kicked VCM by 78 mV at the switch edges; an NMOS follower from VDD precharges the centre after a supply ramp, since VCM's own follower sources only 20 uA |
+| taps | one rppd string of equal 62.5 ohm units carries 200 uA from a PMOS source to an NMOS sink, so vT (25 mV), k vT (7 units, 176 mV) and h (RH, one 2.5 ohm resistor in each plate's tap) are resistor ratios; the current lets a preset settle to 0.1 mV in 54 ns at slow_cold, and the centre reaches VCM through 20 kohm and 5 pF, because a straight tie kicked VCM by 78 mV at the switch edges; an NMOS follower from VDD precharges the centre after a supply ramp, since VCM's own follower sources only 20 uA |
 | bias filter | an RC of at most 0.1 us on the master's own taps of BIAS1 and BIAS2, so that a 16-code step settles within the one-slot wait, while it still keeps the sharpest switching edges off the filter's lines |
 
 The master stays biased in every mode but PD. The master bench (`signoff sim signoff/pudrix.toml master --corner tt`, extracted transconductor, ideal phases) puts the crossing at code 30.09 at tt with 0.68 mV at the plates a code step, 6.4 codes below the 36.5 that Cm aims at with the real phases, because its ideal phases leave out the switches' charge and the window gates' timing. The master takes 1.31 mA and the comparator 0.15 mA at tt in that run.
@@ -39,7 +39,7 @@ One decision takes 8 clock periods (400 ns at 20 MHz). Every phase is a flip-flo
 | 6 | Cm held | latch strobed |
 | 7, 8 | Cm held | decision and flag read by the logic |
 
-The comparator is an NMOS preamplifier at VCM, a regenerative latch and a hold, with a preamplifier offset of 0.49 mV sigma over 20 mismatch samples at tt (comparator_offset bench). Its inputs are swapped on every other slot and the logic undoes the swap. The level line alternates every two slots between the presets k vT (1 + h) and k vT (1 - h), 0.45 mV apart at the strobe, about 0.67 of a code step. Once locked, the logic votes over each group of four slots: down only if both slots at the upper preset say the charge is above it, up only if both at the lower preset say it is below. The dead band is then at least 0.67 of a step to each side whatever the comparator's offset, which only widens it, so a settled loop holds its code and makes no limit cycle. While STROBE and STROBEB are both low, which the shifters give whenever the selector feeds the DAC the pins' code, a slow line clears the decision and flag holds, so that neither has two states in DC.
+The comparator is an NMOS preamplifier at VCM, a regenerative latch and a hold, with a preamplifier offset of 0.49 mV sigma over 20 mismatch samples at tt (comparator_offset bench). Its inputs are swapped on every other slot and the logic undoes the swap. The level line alternates every two slots between the presets k vT (1 + h) and k vT (1 - h). LEVEL switches RH into the two plates' taps in opposite directions, so each preset lies 0.51 mV from their mean and the two lie 1.02 mV apart. A code step changes the charge at lock by 0.481 % of k vT, 0.85 mV, so the presets sit about 0.6 of a step either side of their mean, 1.2 steps apart, and 1.5 steps apart in the master bench's 0.68 mV step. Once locked, the logic votes over each group of four slots: down only if both slots at the upper preset say the charge is above it, up only if both at the lower preset say it is below. A code that lies between the presets therefore holds, and the comparator's offset only widens that dead band. The votes hold the code with no limit cycle only while the presets are more than one code step apart. With a narrower spacing and the target midway between two codes, neither code lies in the dead band, and the code moves between them. While STROBE and STROBEB are both low, which the shifters give whenever the selector feeds the DAC the pins' code, a slow line clears the decision and flag holds, so that neither has two states in DC.
 
 ## Logic
 
@@ -97,4 +97,4 @@ The integration stands on the branch tune-integration, where the top level carri
 | trim bench, 8 mismatch samples | samples 2 to 5 each lost the operating point in one deck |
 | `make tune` at tt, the same transient to LOCK | not finished within its 90 minutes |
 
-Two things keep the blocks out of the top level in main. The whole IP's operating point in the trim mode is fragile, and the failing decks converge once the master's transconductor is removed, so every whole-IP bench of the trim mode would risk its rows. The transients with the loop running cost too much for CI. The control block took about 2,970 accepted points a simulated microsecond during the search with 10 ns steps and stopped in the master's cascode HBT, and with 0.5 ns steps `make tune` did not reach LOCK within its 90 minutes at tt. At 77 ms a point for the whole IP on the extracted cells, the function bench in AUTO mode, the spur bench and the start-up with the tuning running would each take well over DR19's 10 minutes a corner, so they are not written. The tuning rows are on the pending list with these reasons. The comparator's idle line and the shifters' STROBEB change ran in the shift bench at tt and in operating points, but in no transient with the loop running. A hand run with the real phases also put the two presets 0.95 mV apart at the strobe, about 1.4 code steps, against the 0.45 mV above.
+Two things keep the blocks out of the top level in main. The whole IP's operating point in the trim mode is fragile, and the failing decks converge once the master's transconductor is removed, so every whole-IP bench of the trim mode would risk its rows. The transients with the loop running cost too much for CI. The control block took about 2,970 accepted points a simulated microsecond during the search with 10 ns steps and stopped in the master's cascode HBT, and with 0.5 ns steps `make tune` did not reach LOCK within its 90 minutes at tt. At 77 ms a point for the whole IP on the extracted cells, the function bench in AUTO mode, the spur bench and the start-up with the tuning running would each take well over DR19's 10 minutes a corner, so they are not written. The tuning rows are on the pending list with these reasons. The comparator's idle line and the shifters' STROBEB change ran in the shift bench at tt and in operating points, but in no transient with the loop running. A hand run with the real phases put the two presets 0.95 mV apart at the strobe, against the 1.02 mV that the string sets between them.
